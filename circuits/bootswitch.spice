@@ -1,0 +1,53 @@
+* Bootstrapped sampling switch S1 with its clock doubler
+
+.subckt bootswitch in out trk vdd vss
+
+* clock inverter
+* Drives the doubler capacitor, M10 and M12 with edges near 100 ps.
+XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* clock doubler
+* The cross-coupled pair keeps n1 and n2 between vdd and 2 vdd, so M3 sees at most vdd from gate to
+* source. It starts from zero charge because each side conducts once its partner's node rises.
+XM1 vdd n2 n1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 vdd n1 n2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 50 fF, ten times the M3 gate and M1/M2 junctions, so n2 reaches 1.85 vdd
+XC1 n1 trk sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC2 n2 trkb sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* bootstrap capacitor charge in hold
+* M3 refills the top plate in 12 ns, M12 grounds the bottom plate.
+XM3 vdd n2 top vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12 bottom trkb vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* 400 fF, more than five times the 70 fF on the gate node, so the gate reaches vin + 0.84 vdd
+XCboot top bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* gate drive in track
+* M5 starts the turn-on by pulling p to the grounded bottom plate. M9 then keeps p on the bottom
+* plate as it follows the input, so M8 never sees more than vdd from gate to source.
+XM8 gate p top top sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM4 p gate top top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 p trk bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M6 parks p at vdd in hold. Without it M8 and M9 can latch with the gate near 0.85 V at ss, 85 C.
+XM6 p trk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM9 p gate bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 in gate bottom vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate discharge in hold
+* M7 (gate at vdd) keeps M10 below vdd while the gate starts at vin + vdd. The pair is sized with
+* M12 so that the top plate minus the gate stays below 1.95 V as trk falls.
+XM7 gate vdd mid vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10 mid trkb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sampling switch
+* W = 20 gives about 45 ohm at mid input at typical, inside the 60 ohm budget with body effect.
+* Four fingers share the drain.
+XS1 in gate out vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=12.32 ps=18.48
+
+* wire loads
+* gate line to S1, about 8 fF
+XCwire_gate gate vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+.ends bootswitch
