@@ -1,25 +1,39 @@
 * Bootstrapped sampling switch S1 with its clock doubler
 
-.subckt bootswitch in out trk vdd vss
+.subckt bootswitch in out trk hld vdd vss
 
 * clock inverter
-* Drives the doubler capacitor, M10 and M12 with edges near 100 ps.
+* Drives M10 and M12 with edges near 100 ps.
 XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * clock doubler
 * The cross-coupled pair keeps n1 and n2 between vdd and 2 vdd, so M3 sees at most vdd from gate to
 * source. It starts from zero charge because each side conducts once its partner's node rises.
-XM1 vdd n2 n1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 vdd n1 n2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M1, M2 and M3 share a p-well in a deep n-well, tied to vdd. Their gates reach 2 vdd over sources
+* at vdd, so with the body at vss a gate passing 2.5 V at turn-off sees over 1.95 V to the body.
+XM1 vdd n2 n1 vdd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 vdd n1 n2 vdd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 50 fF, ten times the M3 gate and M1/M2 junctions, so n2 reaches 1.85 vdd
+* C2 is kicked by hld rather than by the inverted trk. hld rises after the top plate has
+* recovered from the gate discharge and falls before trk rises. With the inverted trk, M3 saw
+* 2.56 V from gate to source at the first hold after power-up, when the top plate is still low.
 XC1 n1 trk sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2 n2 trkb sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XC2 n2 hld sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * bootstrap capacitor charge in hold
 * M3 refills the top plate in 12 ns, M12 grounds the bottom plate.
-XM3 vdd n2 top vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM12 bottom trkb vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM3 vdd n2 top vdd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM12 bottom release vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* delayed bottom-plate release
+* M12 lets go of the bottom plate about 0.2 ns after trk rises, once the gate has charged and M11
+* conducts. Released with trk, the capacitor floats while it charges the gate, and the bottom plate
+* fell 0.6 V below vss at ff, -40 C. The weak nfet delays only that edge.
+XMreleasep release trk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreleasen release trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 10 fF keeps the fast trk edge from kicking release 0.13 V below vss through the inverter's overlap.
+XCrelease release vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 
 * 400 fF, more than five times the 70 fF on the gate node, so the gate reaches vin + 0.84 vdd
 XCboot top bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14

@@ -1,6 +1,6 @@
 Bootstrapped switch: on-resistance against input and start-up from zero charge
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include circuits/bootswitch.spice
+.include ../../circuits/bootswitch.spice
 .temp 27
 
 * supply ramp from zero
@@ -10,50 +10,54 @@ Vdd vdd 0 PWL(0 0 5n 1.8)
 Vclk clksrc 0 PULSE(0 1.8 12.5n 100p 100p 12.4n 25n)
 Rclk clksrc trk 50
 
+* hld from 50 ohm, high in hold with 0.3 to 0.45 ns gaps to trk
+Vhld hldsrc 0 PULSE(1.8 0 12.2n 100p 100p 13.25n 25n)
+Rhld hldsrc hld 50
+
 * input 0.40 V
 Vsrc0 src0 0 0.400
 Rsrc0 src0 in0 50
-Xsw0 in0 out0 trk vdd 0 bootswitch
+Xsw0 in0 out0 trk hld vdd 0 bootswitch
 Vout0 out0 0 0.395
 * input 0.45 V
 Vsrc1 src1 0 0.450
 Rsrc1 src1 in1 50
-Xsw1 in1 out1 trk vdd 0 bootswitch
+Xsw1 in1 out1 trk hld vdd 0 bootswitch
 Vout1 out1 0 0.445
 * input 0.50 V
 Vsrc2 src2 0 0.500
 Rsrc2 src2 in2 50
-Xsw2 in2 out2 trk vdd 0 bootswitch
+Xsw2 in2 out2 trk hld vdd 0 bootswitch
 Vout2 out2 0 0.495
 * input 0.55 V
 Vsrc3 src3 0 0.550
 Rsrc3 src3 in3 50
-Xsw3 in3 out3 trk vdd 0 bootswitch
+Xsw3 in3 out3 trk hld vdd 0 bootswitch
 Vout3 out3 0 0.545
 * input 0.60 V
 Vsrc4 src4 0 0.600
 Rsrc4 src4 in4 50
-Xsw4 in4 out4 trk vdd 0 bootswitch
+Xsw4 in4 out4 trk hld vdd 0 bootswitch
 Vout4 out4 0 0.595
 * input 0.65 V
 Vsrc5 src5 0 0.650
 Rsrc5 src5 in5 50
-Xsw5 in5 out5 trk vdd 0 bootswitch
+Xsw5 in5 out5 trk hld vdd 0 bootswitch
 Vout5 out5 0 0.645
 * input 0.70 V
 Vsrc6 src6 0 0.700
 Rsrc6 src6 in6 50
-Xsw6 in6 out6 trk vdd 0 bootswitch
+Xsw6 in6 out6 trk hld vdd 0 bootswitch
 Vout6 out6 0 0.695
 * input 0.75 V
 Vsrc7 src7 0 0.750
 Rsrc7 src7 in7 50
-Xsw7 in7 out7 trk vdd 0 bootswitch
+Xsw7 in7 out7 trk hld vdd 0 bootswitch
 Vout7 out7 0 0.745
 * input 0.80 V
 Vsrc8 src8 0 0.800
 Rsrc8 src8 in8 50
-Xsw8 in8 out8 trk vdd 0 bootswitch
+Xsw8 in8 out8 trk hld vdd 0 bootswitch
 Vout8 out8 0 0.795
 
 .control

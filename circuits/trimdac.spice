@@ -1,0 +1,68 @@
+* Six-bit binary trim DAC, current steered between voutp and voutn
+
+.subckt trimdac voutp voutn trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vdd vss
+
+* Sinks at vbn
+* L = 1 um and 1.6 um fingers, so each bit is a whole number of 1.6 uA units and
+* the full scale is 100.8 uA. That gives an LSB of 0.84 mV differential at
+* typical with the followers' 3.8 mS, and 22 mV of range each way at ff, -40 C.
+* The kit scales its corner shift of threshold with total width, so at ss and
+* ff the LSB and MSB move by a few percent against each other (about 0.15 LSB
+* of DNL).
+XMsink0 foot0 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMsink1 foot1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XMsink2 foot2 vbn vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=1 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34
+XMsink3 foot3 vbn vss vss sky130_fd_pr__nfet_01v8 W=12.8 L=1 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9
+XMsink4 foot4 vbn vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=16 ad=3.712 as=4.176 pd=30.24 ps=34.02
+XMsink5 foot5 vbn vss vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=32 ad=7.424 as=7.888 pd=60.48 ps=64.26
+
+* Cascodes at vbnc, same current density as the bias cascode, so each
+* sink drain sits at the bias diode's drain voltage.
+XMcascode0 steer0 vbnc foot0 vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMcascode1 steer1 vbnc foot1 vss sky130_fd_pr__nfet_01v8 W=3.2 L=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+XMcascode2 steer2 vbnc foot2 vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34
+XMcascode3 steer3 vbnc foot3 vss sky130_fd_pr__nfet_01v8 W=12.8 L=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9
+XMcascode4 steer4 vbnc foot4 vss sky130_fd_pr__nfet_01v8 W=25.6 L=0.5 nf=16 ad=3.712 as=4.176 pd=30.24 ps=34.02
+XMcascode5 steer5 vbnc foot5 vss sky130_fd_pr__nfet_01v8 W=51.2 L=0.5 nf=32 ad=7.424 as=7.888 pd=60.48 ps=64.26
+
+* Steering pairs
+* About 0.1 um per uA, with the gate at vdd, drops at most 40 mV at 0.65 V out,
+* while the cascode still has 0.3 V across it.
+XMsteerp0 voutp trim0 steer0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsteern0 voutn complement0 steer0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsteerp1 voutp trim1 steer1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsteern1 voutn complement1 steer1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsteerp2 voutp trim2 steer2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteern2 voutn complement2 steer2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsteerp3 voutp trim3 steer3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsteern3 voutn complement3 steer3 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsteerp4 voutp trim4 steer4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMsteern4 voutn complement4 steer4 vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMsteerp5 voutp trim5 steer5 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMsteern5 voutn complement5 steer5 vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Bit inverters
+* The bits are static, so L = 0.5 holds the leakage at ff, 85 C to a few pA
+* per inverter, against 3 nA at L = 0.15.
+XMinvn0 complement0 trim0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp0 complement0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvn1 complement1 trim1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp1 complement1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvn2 complement2 trim2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp2 complement2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvn3 complement3 trim3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp3 complement3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvn4 complement4 trim4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp4 complement4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvn5 complement5 trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvp5 complement5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Wire loads
+* About 80 um of metal to each follower output, 8 fF.
+XCwire_voutp voutp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCwire_voutn voutn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* About 80 um of metal from the bias block, 8 fF.
+XCwire_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XCwire_vbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+
+.ends trimdac

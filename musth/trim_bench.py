@@ -1,0 +1,133 @@
+"""Trim bench for one corner and mismatch sample, run as a signoff command bench."""
+
+import os
+import sys
+import time
+
+from musth.ngspice import Session, SimulationError
+from musth.trim import TrimError, search
+
+MID_CODE = 32
+TRIM_SUPPLY = 1.8
+TRIM_TEMPERATURE = 27
+SUPPLIES = (1.7, 1.8, 1.9)
+TEMPERATURES = (-40, 27, 85)
+
+# Three clock cycles from the operating point settle the offset to well under 0.1 mV,
+# and the last point of the run is the end of the third hold phase.
+DECK = """MUSTH trim sample
+.include {header}
+.include {netlist}
+.include {root}/circuits/musth.spice
+
+.param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
+
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Iref vdd iref 20u
+
+* inputs shorted to the common mode through their source resistors
+Vcm common 0 0.6
+Rinp common vinp 50
+Rinn common vinn 50
+
+Vclk clocksource 0 PULSE(0 {{vdd}} 1n 100p 100p 12.4n 25n)
+Rclk clocksource clk 50
+
+Vtrim5 trim5 0 {{vdd*code5}}
+Vtrim4 trim4 0 {{vdd*code4}}
+Vtrim3 trim3 0 {{vdd*code3}}
+Vtrim2 trim2 0 {{vdd*code2}}
+Vtrim1 trim1 0 {{vdd*code1}}
+Vtrim0 trim0 0 {{vdd*code0}}
+
+Xdut vinp vinn voutp voutn clk trim5 trim4 trim3 trim2 trim1 trim0 iref vdd vss musth
+
+XCadcp voutp vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XCadcn voutn vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+
+.tran 20p 75n
+.end
+"""
+
+
+def start_up_lines():
+    """The sign-off's ngspice start-up commands, which the shared library does not read itself."""
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    path = os.path.join(folder, ".spiceinit") if folder else None
+    if path and os.path.exists(path):
+        with open(path) as handle:
+            lines = [line.strip() for line in handle]
+        return [line for line in lines if line and not line.startswith("*")]
+    return ["set ngbehavior=hsa", "set num_threads=1"]
+
+
+class Bench:
+    def __init__(self, session):
+        self.session = session
+        self.runs = 0
+
+    def offset_mv(self, code, supply, temperature):
+        for bit in range(6):
+            self.session.command(f"alterparam code{bit} = {(code >> bit) & 1}")
+        self.session.command(f"alterparam vdd = {supply}")
+        self.session.command("reset")
+        self.session.command(f"set temp = {temperature}")
+        self.session.command("save voutp voutn")
+        self.session.command("run")
+        self.session.command("let offset_mv = 1000 * (v(voutp) - v(voutn))")
+        self.runs += 1
+        return self.session.value("offset_mv")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    deck = os.path.join(folder, "trim.sp")
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(header=header, netlist=netlist, root=os.getcwd()))
+
+    start = time.process_time()
+    with open(os.path.join(folder, "trim.log"), "w") as log:
+        try:
+            session = Session(log)
+            for line in start_up_lines():
+                session.command(line)
+            session.command(f"source {deck}")
+            bench = Bench(session)
+
+            # untrimmed and search at the trim conditions
+            before = bench.offset_mv(MID_CODE, TRIM_SUPPLY, TRIM_TEMPERATURE)
+            code, _, steps = search(lambda c: bench.offset_mv(c, TRIM_SUPPLY, TRIM_TEMPERATURE))
+            for step, offset in steps.items():
+                print(f"search code {step:2d}  {offset:+8.3f} mV")
+
+            # code held over supply and temperature
+            worst = 0.0
+            for supply in SUPPLIES:
+                for temperature in TEMPERATURES:
+                    if (supply, temperature) == (TRIM_SUPPLY, TRIM_TEMPERATURE):
+                        offset = steps[code]
+                    else:
+                        offset = bench.offset_mv(code, supply, temperature)
+                    print(f"held at {supply} V {temperature:+d} C  {offset:+8.3f} mV")
+                    worst = max(worst, abs(offset))
+        except (SimulationError, TrimError) as error:
+            print(f"trim: {error}", file=sys.stderr)
+            return 1
+
+    print(f"offset_before_mv = {before:.3f}")
+    print(f"offset_after_mv = {worst:.3f}")
+    print(f"code = {code}")
+    print(f"runs = {bench.runs}")
+    print(f"cpu_s = {time.process_time() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+"""Readers for the files that the benches write."""
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_columns(path, columns=None):
+    """Read an ngspice wrdata file into an array of shape (rows, columns)."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise WaveformError(f"{path}:{number}: not a number in {line!r}") from error
+        if len(rows[-1]) != len(rows[0]):
+            raise WaveformError(f"{path}:{number}: {len(rows[-1])} columns, expected {len(rows[0])}")
+
+    if not rows:
+        raise WaveformError(f"{path}: no data")
+    data = np.array(rows)
+    if columns is not None and data.shape[1] != columns:
+        raise WaveformError(f"{path}: {data.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: data is not finite")
+    return data
+
+
+def read_raw(path):
+    """Read the first plot of a binary ngspice raw file as {name: array}."""
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveformError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("latin-1").splitlines()
+
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3:
+                raise WaveformError(f"{path}: garbled variable line {line!r}")
+            names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise WaveformError(f"{path}: header lacks the variable or point count") from error
+    if "complex" in fields.get("flags", ""):
+        raise WaveformError(f"{path}: complex data is not supported")
+    if len(names) != count:
+        raise WaveformError(f"{path}: {len(names)} variables listed, header says {count}")
+
+    start = marker + len(b"Binary:\n")
+    size = count * points
+    values = np.frombuffer(blob, dtype="<f8", count=size, offset=start) if len(blob) >= start + 8 * size else None
+    if values is None:
+        raise WaveformError(f"{path}: data is shorter than {points} points")
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{path}: data is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}

@@ -1,0 +1,43 @@
+import math
+import shutil
+
+import pytest
+
+from conftest import CASES
+from musth import noise
+
+
+def test_known_totals(capsys):
+    assert noise.main([str(CASES)]) == 0
+    out = capsys.readouterr().out
+    # track 50 uV through a follower gain of 0.8 is 40 uV; hold is 120 uV
+    assert f"noise_uv = {math.hypot(40.0, 120.0):.1f}" in out
+    assert "track_uv = 40.0" in out
+
+
+def test_contributions_by_block():
+    hold = noise.read_values(str(CASES / "noise_hold.txt"))
+    blocks = noise.by_block(noise.contributions(hold))
+    assert blocks["xcore.xfp"] == pytest.approx(80e-6)
+    assert blocks["xtrim"] == pytest.approx(60e-6)
+    assert blocks["xbias"] == pytest.approx(1e-6)
+    track = noise.read_values(str(CASES / "noise_track.txt"))
+    blocks = noise.by_block(noise.contributions(track), 0.8)
+    assert blocks["bench"] == pytest.approx(16e-6)
+    assert blocks["xcore.xs2p"] == pytest.approx(24e-6)
+
+
+def test_operating_point_disagreement_fails(tmp_path):
+    for name in ("noise_track.txt", "noise_hold.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    check = (CASES / "noise_check.txt").read_text().replace("resistance_op = 51.25", "resistance_op = 52.5")
+    (tmp_path / "noise_check.txt").write_text(check)
+    assert noise.main([str(tmp_path)]) == 1
+
+
+def test_missing_or_garbled_summary_fails(tmp_path):
+    shutil.copy(CASES / "noise_check.txt", tmp_path / "noise_check.txt")
+    shutil.copy(CASES / "noise_hold.txt", tmp_path / "noise_hold.txt")
+    assert noise.main([str(tmp_path)]) == 1
+    (tmp_path / "noise_track.txt").write_text("onoise_total = 5.0e-05\nonoise_total.m.x = abc\n")
+    assert noise.main([str(tmp_path)]) == 1

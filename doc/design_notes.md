@@ -6,7 +6,7 @@ These notes keep each design failure met while building MUSTH, with its cause an
 
 ### On-resistance against input
 
-The block bench `benches/blocks/bootswitch.sp` holds the far side of S1 5 mV below its input and reads the current at the end of the eighth track phase. It was run at four corners of process, temperature and supply.
+The block bench `benches/blocks/bootswitch.sp` holds the far side of S1 5 mV below its input and reads the current at the end of the eighth track phase. The table below is from its runs at four corners of process, temperature and supply with the first version of the switch, before the changes under "Device voltage at the edges of trk" below. After those changes the bench at tt, 27 C, 1.8 V gives 49.1 ohm at 0.6 V, an even part of -0.04 ohm, a change of 3.8 ohm over 0.4 to 0.8 V, a boost of 1.52 V and start-up in 2 cycles; the other corners were not rerun on the block bench, and the macro benches cover them.
 
 | Corner | R at 0.6 V (ohm) | Even part (ohm) | Change 0.4 to 0.8 V (ohm) | Gate boost (V) | Cycles to boost within 1% |
 |---|---|---|---|---|---|
@@ -22,3 +22,34 @@ The even part, R(vcm + x) + R(vcm - x) - 2R(vcm), stays far inside its 3 ohm bud
 At ss, 85 C and 1.7 V the first bench showed the boost alternating between 1.45 V and 1.29 V from one cycle to the next. In every second hold phase the switch gate stalled near 0.85 V. M8 stayed on because its gate node p was held at the grounded bottom plate by M9, whose own gate is the half-discharged switch gate. M4, which should park p on the top plate, was off because the top plate had sagged to 1.42 V through M8 and the discharge pair, which left M4 below threshold. The loop is stable, so it draws current from the bootstrap capacitor all through hold.
 
 We added M6, a small PMOS from vdd to p with its gate on trk. It pulls p to vdd as soon as trk falls, so M8 turns off whatever the switch gate is doing. In track its gate is at vdd and it stays off. After the change every hold phase discharges the gate to zero at all four corners.
+
+### Device voltage at the edges of trk
+
+The stress bench (`benches/stress.sp`, whole macro from a supply ramp, full-scale inputs) found four faults in the switch at ff, -40 C, 1.9 V. Each was fixed in turn, and the worst device voltage of the bootstrap went from 2.51 V to below 1.95 V.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| M5 saw 2.51 V from gate to source as trk rose | M12 let go of the bottom plate with trk. Until M11 conducts, the charged capacitor floats while it charges the gate, and the bottom plate fell to -0.62 V, where the junctions clamp it. | First a small nfet M13 from the input to the bottom plate, gated by trk. It pinned the bottom plate, but then the top plate rose with it before the gate had charged, and M8 saw 2.19 V from drain to source. With M13 at W = 0.5 the undershoot came back. M13 was removed and M12 now has its own inverter, whose weak nfet releases the bottom plate about 0.2 ns after trk rises, once the gate is up. |
+| M2 saw 2.47 V from gate to body while off | At trk rise n1 is kicked up before the inverted clock pulls n2 down. For a few tens of ps the gate of M2 passes 2.5 V with its source and drain still at vdd or above. | M1 and M2 sit in a p-well inside a deep n-well, tied to vdd. Their gates never go more than vdd above that body. |
+| M3 saw 2.56 V from gate to source at the first hold after power-up | C2 was kicked by the inverted trk, so n2 rose to 2 vdd while the uncharged top plate was still near the input level. In steady state the same edge left only 50 mV of margin, because the top plate dips as the gate is discharged. | C2 is now kicked by hld, which rises after the non-overlap gap, when the top plate has recovered, and falls before trk rises. |
+| M3 saw 2.47 V from gate to body at turn-off | With n2 falling from 2 vdd to vdd over a source and drain at vdd, the gate passes 2.5 V while the channel is already off. | M3 joins M1 and M2 in the p-well tied to vdd. |
+
+The deep n-well has to be drawn with the core.
+
+## Follower
+
+### pfet_01v8 has no headroom at 1.7 V, ss, -40 C
+
+The plan used a pfet_01v8 follower. At ss, -40 C its threshold is near 1 V, and at 380 uA the source-gate voltage of a W L = 120 um2 device is 1.3 V. With the held common mode at 0.55 V and full scale, the output reaches 2.05 V, above the 1.7 V supply, so the current source has no room at all. We moved the follower to pfet_01v8_lvt, W = 240, L = 0.5, whose source-gate voltage is 0.55 V at typical and 0.74 V at ss, -40 C. Its mismatch coefficient is 1.9 times larger, which W L = 120 um2 covers (offset sigma of the pair near 1.45 mV). The hold bench's current-source margin row now shows at least 138 mV at ss_cold, codes 0, 32 and 63, full scale of both signs.
+
+### Output capacitor and noise
+
+With the planned 0.25 pF output capacitor, the noise bench at tt, 85 C gave 176 uV of hold noise and 192 uV in all. The current source contributes as much as the follower, because its gm is close to the follower's at the saturation voltage that headroom allows. We raised the output capacitor to 0.5 pF, which brought ff, 85 C (the worst corner) to 191 uV. The estimate gm/C puts settling to 0.05% near 2 ns, well inside the hold phase.
+
+## Reset switch S2
+
+The trackbw bench gave 399 MHz at ss_hot, against 400 MHz. An operating-point read in track showed R(S2) of 104 ohm at typical for W = 10, against the 40 ohm budget, because S2's source sits at vrst and body effect takes about 0.1 V of its overdrive. S2 is now W = 26 (four fingers, two drain fingers on the right plate), and ss_hot gives 617 MHz.
+
+## SFDR floor
+
+At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2 and output-capacitor changes above, the whole run gives 75.2 dBc at ss_cold and up to 87.5 dBc at the fast corners. The floor run at -20 dBFS that the model comparison needs is not done yet.
