@@ -6,6 +6,9 @@
 * Drives M10 and M12 with edges near 100 ps.
 XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 40 fF on trkb. Without it the 40 ps trk edge kicks trkb 0.13 V above vdd through the overlap
+* capacitance, and M10's turn-off kicks mid below vss.
+XCtrkb trkb vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
 * clock doubler
 * The cross-coupled pair keeps n1 and n2 between vdd and 2 vdd, so M3 sees at most vdd from gate to
@@ -22,9 +25,11 @@ XC1 n1 trk sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XC2 n2 hld sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * bootstrap capacitor charge in hold
-* M3 refills the top plate in 12 ns, M12 grounds the bottom plate.
+* M3 refills the top plate in 12 ns, M12 grounds the bottom plate. M12 is W = 12 because it also
+* holds the bottom plate while the gate charges at the start of track; at W = 6 the plate dipped
+* 0.11 V below vss at ff, 85 C, and M5 saw 2.01 V.
 XM3 vdd n2 top vdd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM12 bottom release vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM12 bottom release vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * delayed bottom-plate release
 * M12 lets go of the bottom plate about 0.2 ns after trk rises, once the gate has charged and M11
@@ -32,8 +37,8 @@ XM12 bottom release vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 p
 * fell 0.6 V below vss at ff, -40 C. The weak nfet delays only that edge.
 XMreleasep release trk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreleasen release trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 10 fF keeps the fast trk edge from kicking release 0.13 V below vss through the inverter's overlap.
-XCrelease release vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+* 20 fF keeps the fast trk edges from kicking release past the rails through the overlap capacitance.
+XCrelease release vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 
 * 400 fF, more than five times the 70 fF on the gate node, so the gate reaches vin + 0.84 vdd
 XCboot top bottom sky130_fd_pr__cap_mim_m3_1 W=14 L=14
@@ -46,6 +51,8 @@ XM4 p gate top top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM5 p trk bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M6 parks p at vdd in hold. Without it M8 and M9 can latch with the gate near 0.85 V at ss, 85 C.
 XM6 p trk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 15 fF on p, which the trk edge otherwise kicks 40 mV above vdd through M5 and M6
+XCp p vss sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
 XM9 p gate bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 in gate bottom vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

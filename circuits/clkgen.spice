@@ -2,79 +2,114 @@
 
 .subckt clkgen clk trke trk hld vdd vss
 
+* Device voltage sets most sizes below. When a fast edge reaches a gate, the channel charge
+* of the device that turns off lands on its output before the other device pulls it, and
+* a lightly loaded node overshoots the rail. At ff, 1.9 V every node must stay within
+* 50 mV of the rails, so each gate sees a slow edge or drives a MIM load well above its own
+* gate-drain capacitance. Stacked nodes never float next to a switching output.
+
 * clock input
-* Three small inverters give about 0.1 ns of the 0.3 ns from clk to trke and load the pin with 3 fF.
-XMclock1p clock1 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMclock1n clock1 clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMclock2p clock2 clock1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMclock2n clock2 clock1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMclock3p clock3 clock2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMclock3n clock3 clock2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* One inverter loads the pin with 3 fF. The 4.5 fF load keeps clock3 within 50 mV of the
+* rails with 100 ps edges at the pin.
+XMclockp clock3 clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclockn clock3 clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCclock clock3 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 
 * track side of the latch
-* track = NOR(clock3, hold_return). The stacked pfets are four times the nfets, so that the
-* output rises about as fast as it falls.
-XMtrackpa track_stack clock3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtrackpb track hold_return track_stack vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* track = NOR(clock3, hold_return). The stacked pfets are six times the nfets, so that track
+* rises fast enough to keep the rising gaps under 0.6 ns at ss. The feedback pfet sits at
+* the output. With it at vdd, the stack node floated 0.24 V above vdd after the feedback
+* turned it off. 5 fF on the stack node limits its step when clock3 turns its pfet off.
+XMtrackpa track_stack clock3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtrackpb track hold_return track_stack vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtrackna track clock3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtracknb track hold_return vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCtrack_stack track_stack vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 
 * hld feedback delay
-* L = 0.25 sets the gap from hld falling to trke rising near 0.3 ns. The trk path adds about
-* 0.12 ns, so both rising gaps stay within 0.2 to 0.6 ns at every corner.
-XMholdreturn1p hold_return1 hld vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMholdreturn1n hold_return1 hld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMholdreturn2p hold_return hold_return1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMholdreturn2n hold_return hold_return1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The MIM loads set the gap from hld falling to trke rising near 0.24 ns at ff and 0.48 ns at
+* ss, and hold the 70 to 90 ps edges of hld at ff to 50 mV of overshoot. The second pfet is
+* small, since hold_return rises while track is already low, and a larger one threw more
+* charge on hold_return as it turned off.
+XMholdreturn1p hold_return1 hld vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMholdreturn1n hold_return1 hld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XChold_return1 hold_return1 vss sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XMholdreturn2p hold_return hold_return1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMholdreturn2n hold_return hold_return1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XChold_return hold_return vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * hold side of the latch
-* hold = NOR(clk, track_return), sized as the track side
+* hold = NOR(clk, track_return), ordered as the track side. Its pfets stay at 2 um, since the
+* gap from trk falling to hld rising has room.
 XMholdpa hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMholdpb hold track_return hold_stack vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMholdna hold clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMholdnb hold track_return vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
 
 * trk feedback delay
-* L = 0.35, taken from the trk output, sets the gap from trk falling to hld rising near 0.36 ns.
-XMtrackreturn1p track_return1 trk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMtrackreturn1n track_return1 trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMtrackreturn2p track_return track_return1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMtrackreturn2n track_return track_return1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 10 fF on the first node sets the gap from trk falling to hld rising near 0.28 ns at ff and
+* 0.57 ns at ss, and holds the 40 ps edges of trk to 50 mV of overshoot. The second pfet is small for the same
+* reason as in the hld feedback.
+XMtrackreturn1p track_return1 trk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMtrackreturn1n track_return1 trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCtrack_return1 track_return1 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+XMtrackreturn2p track_return track_return1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtrackreturn2n track_return track_return1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCtrack_return track_return vss sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
 
 * trke driver
-* The output stage drives both S2 gates and the line, about 70 fF, with edges under 120 ps at ss.
-* Its first stage also drives the trk NAND.
+* The output stage drives both S2 gates (W = 26 each) and the line, about 140 fF, with
+* edges of about 150 ps at ss. Its first stage also drives the trk NAND, and 6.5 fF on its
+* output keeps the overshoot within 50 mV as track switches.
 XMtrke1p trke_drive track vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtrke1n trke_drive track vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMtrke2p trke trke_drive vdd vdd sky130_fd_pr__pfet_01v8 W=9 L=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMtrke2n trke trke_drive vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtrke1n trke_drive track vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCtrke_drive trke_drive vss sky130_fd_pr__cap_mim_m3_1 W=1.8 L=1.8
+XMtrke2p trke trke_drive vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32
+XMtrke2n trke trke_drive vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * trk driver
-* trk = NAND(trke_drive, not trke), so it rises with trke but falls only after trke has fallen and
-* passed the three small inverters of the trke_late chain. That gives the 0.15 to 0.4 ns lead at
-* the falling edge without adding the same delay at the rising edge.
-XMlate1p trke_late1 trke vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMlate1n trke_late1 trke vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMlate2p trke_late2 trke_late1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMlate2n trke_late2 trke_late1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMlate3p trke_late trke_late2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMlate3n trke_late trke_late2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The series nfets are twice the width of an inverter's, so the NAND pulls down as fast as it pulls up.
-XMtrknanda trk_stage1 trke_drive vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtrknandb trk_stage1 trke_late vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtrknandc trk_stage1 trke_drive trk_nand_stack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtrknandd trk_nand_stack trke_late vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* The output stage drives the two bootstrap inputs and the line, about 160 fF, with edges under
-* 60 ps. Sharp trk edges keep the S1 gate discharge well ahead of hld.
-XMtrk2p trk_stage2 trk_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* trk = NAND(trke_drive, not trke), so it rises with trke but falls only after trke has fallen
+* and passed the RC delay. That gives the 0.15 to 0.4 ns lead at the falling edge without
+* adding the same delay at the rising edge.
+* The poly resistor, about 3 kohm, and 8 fF slow the edge into the inverter, so that it throws
+* little channel charge on trke_late. Its strong pfet raises the switching point, so that
+* trke_late rises early enough to keep the lead within 0.4 ns at ss. With a weaker nfet the
+* pfet's charge pushed trke_late above vdd before the nfet pulled it down.
+XRlate trke trke_delayed vss sky130_fd_pr__res_high_po W=0.35 L=2.4
+XCtrke_delayed trke_delayed vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XMlatep trke_late trke_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMlaten trke_late trke_delayed vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XCtrke_late trke_late vss sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9
+* trke_late drives the bottom nfet, since at the output its gate took the NAND's rising edge.
+* The stack node is then left floating when trke_late falls, and the bottom nfet's channel
+* charge took it 0.2 V below ground for the whole track phase. The keeper nfet ties it to
+* ground while track is high. It is small, since its own channel charge lands on the stack
+* node when track falls. The trke_drive pfet pulls the output up at the rising edge and is
+* the larger. The trke_late pfet only holds the output and is kept small, since its channel
+* charge lands on trk_stage1 when trke_late rises.
+XMtrknanda trk_stage1 trke_drive vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtrknandb trk_stage1 trke_late vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtrknandc trk_stage1 trke_drive trk_nand_stack vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMtrknandd trk_nand_stack trke_late vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMkeeper trk_nand_stack track vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XCtrk_stage1 trk_stage1 vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
+* The output stage drives the two bootstrap inputs and the line, about 160 fF, with edges
+* under 70 ps. Sharp trk edges keep the S1 gate discharge well ahead of hld. The middle pfet
+* is 3.5 um and the output pfet 28 um. With larger ones the output pfet's channel charge,
+* which it releases as trk_stage2 rises, pushed trk more than 50 mV above vdd. The wide
+* output nfet pulls trk down before much of that charge arrives.
+XMtrk2p trk_stage2 trk_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XMtrk2n trk_stage2 trk_stage1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtrk3p trk trk_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMtrk3p trk trk_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=28 L=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
 
 * hld driver
-* The output stage drives the 60 um S3 gate and the line, about 130 fF, with edges under 120 ps at ss.
+* The output stage drives the 60 um S3 gate and the line, about 130 fF, with edges under
+* 135 ps at ss. 8 fF on the first stage's output keeps it within 50 mV as hold rises.
 XMhld1p hld_drive hold vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMhld1n hld_drive hold vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XChld_drive hld_drive vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMhld2p hld hld_drive vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMhld2n hld hld_drive vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -76,6 +76,8 @@ def main(argv=None):
         if read_times[-1] > waves["time"][-1]:
             raise WaveformError("the transient ends before the last read instant")
         cycles = startup_cycles(waves["time"], outputs, read_times, arguments.tolerance)
+        difference = [outputs[0] - outputs[1]] if len(outputs) == 2 else outputs
+        difference_cycles = startup_cycles(waves["time"], difference, read_times, arguments.tolerance)
     except (WaveformError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -85,6 +87,7 @@ def main(argv=None):
         print(f"stress {volts:.4f} V {quantity} of {label} at {instant * 1e9:.3f} ns")
     print(f"vmax_v = {ranked[0][0]:.4f}")
     print(f"startup_cycles = {cycles}")
+    print(f"startup_difference_cycles = {difference_cycles}")
     return 0
 
 

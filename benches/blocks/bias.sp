@@ -1,4 +1,4 @@
-Bias block, loaded currents, reset level under its switched load, start-up from a supply ramp
+Bias block, loaded currents, reset level under its switched load, settling from a supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuits/trimdac.spice
 .include ../../circuits/bias.spice
@@ -14,9 +14,13 @@ Ireference reference_supply iref 20u
 
 Xdut iref vbp vbn vbnc vrst vdd 0 bias
 
-* Follower current source, drain held at 1.2 V
+* Follower current sources, drains held at 1.2 V
+* The macro hangs both followers' sources and 20 fF of wire on vbp. We read the current of one.
 XMfollower follower_drain vbp load load sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
 Vfollower follower_drain 0 1.2
+XMfollower_other other_drain vbp load load sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
+Vfollower_other other_drain 0 1.2
+XCwire_vbp vbp 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 
 * Trim DAC at code 32, outputs held at 1.0 V
 Rtrim5 load trim5 50
@@ -73,14 +77,36 @@ foreach shift 0.1 -0.1
     meas tran last_out when deviation=0 cross=last from=2495n to=2506.3n
     let recovered = last_out
   end
-  * Start-up: the first sampling instant from which every later one lies within 1 mV of the last
-  let settled = 0
+  * Start-up
+  * At each sampling instant we compare vrst with its last value (0.5 mV) and the follower and
+  * DAC currents with theirs (0.1%). Each output is settled from the instant after its last miss.
+  * Times count from the end of the 5 ns supply ramp.
+  meas tran follower_end find i(Vfollower) at=2506.3n
+  meas tran p_end find i(Vp) at=2506.3n
+  meas tran n_end find i(Vn) at=2506.3n
+  let dac_end = p_end + n_end
+  let vrst_settled = 31.3n
+  let follower_settled = 31.3n
+  let dac_settled = 31.3n
+  let settled = 31.3n
   let cycle = 0
   while cycle < 100
     let instant = 31.3n + cycle*25n
     meas tran sample find v(vrst) at=$&instant
+    meas tran follower_sample find i(Vfollower) at=$&instant
+    meas tran p_sample find i(Vp) at=$&instant
+    meas tran n_sample find i(Vn) at=$&instant
+    if abs(sample - vrst_end) > 0.5m
+      let vrst_settled = instant + 25n
+    end
     if abs(sample - vrst_end) > 1m
       let settled = instant + 25n
+    end
+    if abs(follower_sample/follower_end - 1) > 1m
+      let follower_settled = instant + 25n
+    end
+    if abs((p_sample + n_sample)/dac_end - 1) > 1m
+      let dac_settled = instant + 25n
     end
     let cycle = cycle + 1
   end
@@ -92,8 +118,11 @@ foreach shift 0.1 -0.1
   let i_dac_ua = -1e6*(p_avg + n_avg)
   let i_bias_ua = -1e6*(block_avg + reference_avg)
   let startup_ns = 1e9*settled
+  let vrst_settle_ns = 1e9*(vrst_settled - 5n)
+  let vbp_settle_ns = 1e9*(follower_settled - 5n)
+  let vbn_settle_ns = 1e9*(dac_settled - 5n)
   echo "held shift = $shift V"
-  print vrst_mean_v vrst_ripple_mv vrst_sample_v vrst_recover_ns i_follower_ua i_dac_ua i_bias_ua startup_ns
+  print vrst_mean_v vrst_ripple_mv vrst_sample_v vrst_recover_ns i_follower_ua i_dac_ua i_bias_ua startup_ns vrst_settle_ns vbp_settle_ns vbn_settle_ns
 end
 .endc
 
