@@ -12,39 +12,67 @@ XMin in_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=12 ad=2.8998 as=3.3
 XRcascode iref vbnc vss sky130_fd_pr__res_high_po W=0.35 L=5
 
 * Follower source gate
-* 10 uA from the mirror into a pfet diode of the followers' length, 1 uA per um. The resistor
+* 20 uA from the mirror into a pfet diode of the followers' length, 1 uA per um. Against the
+* 2.7 pF of follower gates 10 uA settled too slowly to 0.5% of the follower current. The resistor
 * drops 0.4 V below the pfet's drain, so its drain sits near the followers' sources (0.5 to 0.7 V
 * below vdd) and channel-length modulation does not take 5% off their current.
-XMvbp_cascode vbp vbnc vbp_foot vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=6 ad=1.4499 as=1.9332 pd=11.7399 ps=15.6532
-XMvbp_sink vbp_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=6 ad=1.4499 as=1.9332 pd=11.7399 ps=15.6532
-XRvbp vbp_drain vbp vss sky130_fd_pr__res_high_po W=0.35 L=44
-XMvbp vbp_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMvbp_cascode vbp vbnc vbp_foot vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
+XMvbp_sink vbp_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
+XRvbp vbp_drain vbp vss sky130_fd_pr__res_high_po W=0.35 L=22
+XMvbp vbp_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* Start-up pull-down of vbp
+* The supply ramp carries vbp up with vdd, and the 20 uA sink alone would take about 100 ns to
+* pull it down.
+* The detector pfet copies the diode at two fifths of its current and lets the pull-down go once
+* it carries the 1.3 uA of its sink, before vbp reaches its final value. Once running
+* the detector sits at vdd and the pull-down is off.
+XMvbp_detect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMvbp_detect_sink detect vbn vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMkick_p kick detect vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkick_n kick detect vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A stronger pull-down drives vbp below its final value while the detector turns. The followers
+* then start at far more than their current, and their outputs rise fast enough to lift the
+* DAC's bit inverters 0.09 V above the supply.
+XMkick vbp kick vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Reference for the reset level
-* A wide, long nfet diode near its zero temperature coefficient current (about 12 uA per square)
-* moves only 4% over the corners. The divider takes 0.53 of it, 0.45 V at typical.
+* An nfet diode near its zero temperature coefficient current (about 12 uA per square) moves
+* 6% over the corners. The divider takes 0.52 of it, 0.45 V at typical. The diode is short
+* so that its 0.06 pF settles with the rest of the reference.
 XMztc_source ztc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMztc ztc ztc vss vss sky130_fd_pr__nfet_01v8 W=10 L=16 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRtop ztc tap vss sky130_fd_pr__res_high_po W=0.35 L=203
-XRbottom tap vss vss sky130_fd_pr__res_high_po W=0.35 L=227
+XMztc ztc ztc vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRtop ztc tap vss sky130_fd_pr__res_high_po W=0.35 L=207
+XRbottom tap vss vss sky130_fd_pr__res_high_po W=0.35 L=223
+
+* Follower replica
+* The servo compares the tap with this copy of the output follower instead of vrst itself. The
+* copy follows the gate at once, so the servo does not wind up while 7.4 pF of vrst catch up
+* with the gate, and it does not see the switched load. The copy runs at the output follower's
+* 1 uA per um, and vrst's accuracy rests on their match and on the servo's offset. Over the
+* corners vrst sits between 3 mV above and 15 mV below the tap.
+XMpredict vdd gate predict vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpredict_sink predict vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Servo amplifier
-* It sets the follower gate so that the mean of vrst equals the tap. The lvt pair keeps its tail
-* out of triode at 1.7 V, ss, -40 C with inputs at 0.45 V. Bodies are tied to the tail.
+* A single stage drives the gate, so no inner node winds up. The lvt pair keeps its tail out of
+* triode at 1.7 V, ss, -40 C with inputs at 0.45 V. Bodies are tied to the tail.
 XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsense sense_drain vrst tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMref amp_out tap tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMload_diode sense_drain sense_drain vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMload amp_out sense_drain vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* second stage, at the load's current density so that the amplifier has no systematic offset
-XMgate_source gate vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMgate_sink gate amp_out vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* The follower gates see vrst through their gate-source capacitance, about 0.1 pF. The 0.5 pF holds
-* the gate while vrst steps. With no capacitor here the gate followed vrst and nothing corrected it.
-XCgate gate vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-* Miller capacitor, with a resistor that moves its zero into the left half plane
-XRzero amp_out miller vss sky130_fd_pr__res_high_po W=0.35 L=12
-XCmiller miller gate sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
+XMsense sense_drain predict tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMref ref_drain tap tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsense_diode sense_drain sense_drain vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMref_diode ref_drain ref_drain vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The gate's source is twice the tail and its sink four times one half, in the same fingers, so
+* the two balance with the pair balanced. L = 1 keeps the mirror's gates at 40 fF; at L = 2 the
+* sink lagged the pair by 20 ns.
+XMgate_source gate vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMgate_sink gate ref_drain vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* Gate capacitors
+* The ramp of vdd lifts the gate through 0.18 pF to about 1.1 V, near its final 1.13 to 1.26 V,
+* so the servo starts close to its end point. With the 0.05 pF to ground, the follower gates'
+* 0.1 pF and the servo's 6 uA the gate slews at about 20 mV per ns.
+XCgate_supply gate vdd sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5
+XCgate gate vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * Output stage, a flipped voltage follower with a push device
 * Mfollow carries the fixed 20 uA of its source, so vrst sits one gate-source voltage below the gate
@@ -53,15 +81,13 @@ XMfollow_source shunt_gate vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 a
 XMfollow shunt_gate gate vrst vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMshunt vrst shunt_gate vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMpush vdd gate vrst vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* Start-up
-* Until the follower conducts, its source pulls the shunt gate to vdd, and this follower lifts the
-* gate to within a threshold of it. Once running the shunt gate sits 0.3 V below the gate, so it is off.
-XMstart vdd shunt_gate gate vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Damping of the shunt gate
-* Against the 7.4 pF on vrst the loop rang at 170 MHz. Above 6 MHz the resistor loads the shunt
-* gate, which drops the loop gain to about ten where it crosses and leaves it well damped.
+* Against the 7.4 pF on vrst the loop rang at 170 MHz. Above 40 MHz the resistor loads the shunt
+* gate and drops the loop gain where it crosses. Any charge the capacitor lacks is taken from
+* Mfollow's current and moves vrst, so its time constant (4 ns) is kept short. With 1.2 pF it was
+* 21 ns and start-up took five to seven cycles.
 XRdamp shunt_gate damp vss sky130_fd_pr__res_high_po W=0.35 L=19
-XCdamp damp vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCdamp damp vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 * Decoupling, 5 pF
 XCdecouple vrst vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50

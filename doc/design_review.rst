@@ -19,7 +19,7 @@ Findings on the plan
      - Track bandwidth cannot be seen at the outputs, because in track S2 holds the follower gates at vrst. A track .noise run at the outputs would also read only part of the kT/C term.
      - serious
      - The trackbw bench measures held samples of nine coherent tones up to 1.59 GHz against a 3.75 MHz tone and interpolates the -3 dB frequency. The track noise run reads the hold capacitors' charge variable.
-     - trackbw bench at every corner, 617 MHz at ss_hot and 1356 MHz at the fastest corner. ``tests/test_bandwidth.py`` checks the interpolation against one-pole answers.
+     - trackbw bench at every corner, 615.6 MHz at ss_hot and 1345.5 MHz at the fastest corner. ``tests/test_bandwidth.py`` checks the interpolation against one-pole answers.
    * - 2
      - S3's thermal noise reaches the outputs through the followers' band and was under-counted. With the current source and the DAC the total reached 200 to 205 uV at ff, 85 C.
      - serious
@@ -29,12 +29,12 @@ Findings on the plan
      - As trk falls at ff, -40 C, 1.9 V with 0.8 V at the input, the bootstrap's top-plate devices can see over 1.95 V.
      - serious
      - Top plate minus gate held below 1.95 V by sizing the pull-downs with M12. The stress bench then found four more faults at the trk edges, fixed as the design notes describe.
-     - stress bench at every corner with a full-scale input on each side at falling edges, worst device and instant printed. The bootstrap's own devices still reach 2.03 V at ff_cold from the fast trk edge, and the clock generator 2.17 V, so the row is open in signoff/pending.
+     - stress bench at every corner with a full-scale input on each side at falling edges, worst device and instant printed. Worst 1.948 V at ff_cold. The crossing at ss, -40 C, 1.9 V gives 1.952 V and is listed in signoff/pending.
    * - 4
      - A sign-only trim search stops up to one LSB away, and the offset budget had no margin.
      - serious
      - The search ends with a neighbour check. Untrimmed sigma at most 1.5 mV (follower W L = 120 um2). Budget 0.45 + 0.55 + 0.2 mV plus 0.3 mV margin.
-     - trim bench, ten mismatch samples at ss_cold, tt and ff_hot: worst 0.68 mV after trim. ``tests/test_trim.py`` runs the search on known monotonic tables of both senses.
+     - trim bench, ten mismatch samples at ss_cold, tt and ff_hot: worst 0.53 mV after trim. ``tests/test_trim.py`` runs the search on known monotonic tables of both senses.
    * - 5
      - The trim row could take most of CI's 30 minutes.
      - serious
@@ -44,7 +44,7 @@ Findings on the plan
      - The held common mode is not vrst, and the low side could reach 0 V at ff, 85 C, where S2 leaks.
      - moderate
      - vrst 0.45 V, and the lowest held right plate is a row of its own (right_plate, at least 0.15 V).
-     - hold bench at every corner: lowest right plate 0.327 V at ss_cold. The held common mode sits about 0.09 V above vrst, not below it, because S3's channel charge moves it up.
+     - hold bench at every corner: lowest right plate 0.312 V at ss_cold. The held common mode sits about 0.09 V above vrst, not below it, because S3's channel charge moves it up.
    * - 7
      - The 3 ohm budget on S1's total change cannot be met at 60 ohm and names the wrong quantity.
      - moderate
@@ -81,8 +81,8 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 2
      - Nothing checked that the followers' current sources stay saturated at 1.7 V, ss, -40 C, at full scale with the trim at its ends.
      - The hold bench measures each source's Vsd minus Vdsat in track and hold, with full-scale inputs of both signs at codes 0, 32 and 63. Row source_margin holds it at 100 mV at every corner.
-     - 138 mV at ss_cold, the worst corner.
+     - 152 mV at ss_cold, the worst corner.
    * - 3
      - Offset after trim was checked only on typical-process parts.
      - Row offset_trimmed_process runs the ten samples at ss_cold, tt and ff_hot, each trimmed at 1.8 V and 27 C and then held over 1.7 to 1.9 V and -40 to 85 C.
-     - worst 0.68 mV, at ss_cold.
+     - worst 0.53 mV, at ss_cold.

@@ -6,20 +6,24 @@ Bias block, loaded currents, reset level under its switched load, settling from 
 .temp 27
 
 * Supplies
-* All supplies ramp from zero in 5 ns. The block has its own source, so i_bias_ua is its current alone.
-Vdd vdd 0 PWL(0 0 5n {vdd})
-Vload load 0 PWL(0 0 5n {vdd})
-Vreference reference_supply 0 PWL(0 0 5n {vdd})
+* All supplies ramp from zero, in 5 ns and then in 1 ns and 1 us. The block has its own source, so
+* i_bias_ua is its current alone.
+.param ramp=5n
+Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+Vload load 0 PWL(0 0 {ramp} {vdd})
+Vreference reference_supply 0 PWL(0 0 {ramp} {vdd})
 Ireference reference_supply iref 20u
 
 Xdut iref vbp vbn vbnc vrst vdd 0 bias
 
-* Follower current sources, drains held at 1.2 V
+* Follower current sources, drains at 1.2 V
 * The macro hangs both followers' sources and 20 fF of wire on vbp. We read the current of one.
+* The drains and the DAC outputs rise with the supply. Held at their final level from the start,
+* they pulled vbp down through the gate-drain capacitance and hid its slow start in the macro.
 XMfollower follower_drain vbp load load sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
-Vfollower follower_drain 0 1.2
+Vfollower follower_drain 0 PWL(0 0 {ramp} 1.2)
 XMfollower_other other_drain vbp load load sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
-Vfollower_other other_drain 0 1.2
+Vfollower_other other_drain 0 PWL(0 0 {ramp} 1.2)
 XCwire_vbp vbp 0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 
 * Trim DAC at code 32, outputs held at 1.0 V
@@ -30,8 +34,8 @@ Rtrim2 0 trim2 50
 Rtrim1 0 trim1 50
 Rtrim0 0 trim0 50
 Xdac voutp voutn trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc load 0 trimdac
-Vp voutp 0 1.0
-Vn voutn 0 1.0
+Vp voutp 0 PWL(0 0 {ramp} 1.0)
+Vn voutn 0 PWL(0 0 {ramp} 1.0)
 
 * Switched load on vrst
 * Two 1.2 pF right plates reconnect to vrst through S2 at the start of each track phase. In hold a
@@ -55,7 +59,9 @@ XSheld2 right2 hld held 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.
 .control
 set num_threads=1
 save vrst i(Vdd) i(Vreference) i(Vfollower) i(Vp) i(Vn)
+foreach ramp 5e-9 1e-9 1e-6
 foreach shift 0.1 -0.1
+  alterparam ramp = $ramp
   alterparam shift = $shift
   reset
   run
@@ -80,7 +86,7 @@ foreach shift 0.1 -0.1
   * Start-up
   * At each sampling instant we compare vrst with its last value (0.5 mV) and the follower and
   * DAC currents with theirs (0.1%). Each output is settled from the instant after its last miss.
-  * Times count from the end of the 5 ns supply ramp.
+  * Times count from the end of the supply ramp.
   meas tran follower_end find i(Vfollower) at=2506.3n
   meas tran p_end find i(Vp) at=2506.3n
   meas tran n_end find i(Vn) at=2506.3n
@@ -118,11 +124,12 @@ foreach shift 0.1 -0.1
   let i_dac_ua = -1e6*(p_avg + n_avg)
   let i_bias_ua = -1e6*(block_avg + reference_avg)
   let startup_ns = 1e9*settled
-  let vrst_settle_ns = 1e9*(vrst_settled - 5n)
-  let vbp_settle_ns = 1e9*(follower_settled - 5n)
-  let vbn_settle_ns = 1e9*(dac_settled - 5n)
-  echo "held shift = $shift V"
+  let vrst_settle_ns = 1e9*(vrst_settled - $ramp)
+  let vbp_settle_ns = 1e9*(follower_settled - $ramp)
+  let vbn_settle_ns = 1e9*(dac_settled - $ramp)
+  echo "supply ramp = $ramp s, held shift = $shift V"
   print vrst_mean_v vrst_ripple_mv vrst_sample_v vrst_recover_ns i_follower_ua i_dac_ua i_bias_ua startup_ns vrst_settle_ns vbp_settle_ns vbn_settle_ns
+end
 end
 .endc
 

@@ -51,7 +51,7 @@ The deep n-well has to be drawn with the core.
 
 ### pfet_01v8 has no headroom at 1.7 V, ss, -40 C
 
-The plan used a pfet_01v8 follower. At ss, -40 C its threshold is near 1 V, and at 380 uA the source-gate voltage of a W L = 120 um2 device is 1.3 V. With the held common mode at 0.55 V and full scale, the output reaches 2.05 V, above the 1.7 V supply, so the current source has no room at all. We moved the follower to pfet_01v8_lvt, W = 240, L = 0.5, whose source-gate voltage is 0.55 V at typical and 0.74 V at ss, -40 C. Its mismatch coefficient is 1.9 times larger, which W L = 120 um2 covers (offset sigma of the pair near 1.45 mV). The hold bench's current-source margin row now shows at least 138 mV at ss_cold, codes 0, 32 and 63, full scale of both signs.
+The plan used a pfet_01v8 follower. At ss, -40 C its threshold is near 1 V, and at 380 uA the source-gate voltage of a W L = 120 um2 device is 1.3 V. With the held common mode at 0.55 V and full scale, the output reaches 2.05 V, above the 1.7 V supply, so the current source has no room at all. We moved the follower to pfet_01v8_lvt, W = 240, L = 0.5, whose source-gate voltage is 0.55 V at typical and 0.74 V at ss, -40 C. Its mismatch coefficient is 1.9 times larger, which W L = 120 um2 covers (offset sigma of the pair near 1.45 mV). The hold bench's current-source margin row now shows at least 152 mV at ss_cold, codes 0, 32 and 63, full scale of both signs.
 
 ### Output capacitor and noise
 
@@ -63,7 +63,7 @@ The trackbw bench gave 399 MHz at ss_hot, against 400 MHz. An operating-point re
 
 ## SFDR floor
 
-At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2 and output-capacitor changes above, the whole run gives 75.2 dBc at ss_cold and up to 87.5 dBc at the fast corners. The floor run at -20 dBFS that the model comparison needs is not done yet.
+At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2, output-capacitor and bootstrap changes, the whole run gives 77.4 dBc at ss_cold and up to 91.0 dBc at the other corners. The floor run at -20 dBFS that the model comparison needs is not done yet.
 
 ## Clock generator
 
@@ -83,21 +83,37 @@ The generator's devices now stay at or below 1.948 V at ff, 1.9 V. The reworked 
 
 ## Bias
 
-The bias block mirrors iref through a cascode to vbn and vbnc for the trim DAC, builds vbp from a pfet diode at the followers' current density, and drives vrst from a servo around a flipped voltage follower with 5 pF of decoupling.
+The bias block mirrors iref through a cascode to vbn and vbnc for the trim DAC and builds vbp from a 20 uA pfet diode at the followers' current density. vrst comes from a flipped voltage follower with 5 pF of decoupling, whose gate is set by a one-stage servo that compares a zero-temperature-coefficient reference tap with a small replica of the output follower.
 
 | What failed | Cause | Fix |
 |---|---|---|
 | vbn stayed at zero | the mirror's input node was named vbnc, which left the iref port unconnected | iref is the cascode-gate node, and vbnc hangs off it through a small kit resistor |
-| follower current 5% low (408 uA) | the diode sat at 1.07 V source-drain against 0.5 to 0.7 V at the followers' sources | a resistor inside the diode lowers its drain by about 0.45 V, which brings the current within -3.3 and +1.4% |
-| vrst spread of 14% over corners | a current through a res_high_po resistor | a wide, long nfet diode near its zero-temperature-coefficient current, scaled by a divider (3.9% spread) |
-| the follower rang at 170 MHz against 7.4 pF, then limit-cycled at 80 MHz with the servo | two poles with little damping, then a follower gate that saw only the Miller capacitor | series RC from the shunt gate to ground, and 0.5 pF from the follower gate to ground with a 0.5 pF Miller capacitor and a 12 kohm zero |
+| follower current 5% low (408 uA) | the diode sat at 1.07 V source-drain against 0.5 to 0.7 V at the followers' sources | a resistor inside the diode lowers its drain by about 0.4 V |
+| vrst spread of 14% over corners | a current through a res_high_po resistor | an nfet diode near its zero-temperature-coefficient current, scaled by a divider |
+| the follower rang at 170 MHz against 7.4 pF, then limit-cycled at 80 MHz with a two-stage servo | two poles with little damping, then a follower gate that saw only the Miller capacitor | series RC damping, and in the end a one-stage servo (below) |
 
-### Start-up, still open
+### Start-up
 
-The startup row asks for a held output within 1 mV of settled within 4 clock cycles of the supply ramp. The stress bench gives 10 cycles at every corner, for each output and for the difference alike, because vrst and vbp settle slowly and the outputs follow them.
+The startup row asks for a held output within 1 mV of settled within 4 clock cycles of the supply ramp. It took three attempts, all on the stress bench, whose held outputs follow vrst and vbp one for one.
 
-Attempt 1 was the first cut itself, whose vrst took 1.1 to 1.7 us, because its servo gate was charged by 4 uA into 4 pF. Smaller capacitors (0.5 pF), 8 uA in the second stage and a start-up nfet brought vrst to 206 to 331 ns.
+Attempt 1 was the first cut, whose vrst took 1.1 to 1.7 us because its servo gate was charged by 4 uA into 4 pF. Smaller capacitors, 8 uA in the second stage and a start-up nfet brought vrst to 206 to 331 ns, still 10 cycles at every corner.
 
-Attempt 2 aimed at 60 ns for every bias output on the block bench and did not get there. The vbp diode (10 uA into 2.3 pF of follower gates) has a time constant near 17 ns and needs 126 to 200 ns to settle to 0.1% of the follower current. A faster diode costs current that the 100 uA budget does not have. The supply ramp lifts vbnc through the DAC cascodes and kicks the input mirror for about 20 ns; a lower Rcascode and a pfet clamp halved that kick. A servo fast enough to slew the follower gate in time rang after the start-up booster, reacted to the switched load within each cycle, or drew 101 to 109 uA. A replica output stage kept the ripple out of the loop but left vrst 15 to 20 mV off at the sampling instant. None of these versions went into the block.
+Attempt 2 did not go into the block. A faster vbp diode cost current the budget did not have. A servo fast enough to slew in time rang after a start-up booster, reacted to the switched load within each cycle, or drew over 100 uA. A replica output stage kept the ripple out of the loop but left vrst 15 to 20 mV off.
 
-What remains to try is a lower-impedance vrst reference tap, the push device's standing current moved into vbp's diode, and a pull-up for the servo gate whose own drive limits its swing.
+Attempt 3 met the row, with 2 or 3 cycles at the five corners. Its faults and fixes:
+
+| What failed | Cause | Fix |
+|---|---|---|
+| vrst overshot by 0.2 V | the servo sensed vrst, which lags its gate while 7.4 pF charges, so the gate ran past its target | the servo senses a replica of the follower, drives the gate from one stage, and 0.18 pF from the gate to vdd starts it near its final value |
+| vbp took over 100 ns to come down | the ramp carries vbp up with vdd, and the 10 uA sink slews it slowly | a 20 uA diode, and a start-up pull-down that lets go before vbp reaches its final value |
+| the reference tap settled only as fast as vbp | the 10/16 um reference diode was slow | a 2.5/4 um diode, and vbp landing near its final value |
+| the damping RC held vrst off for five to seven cycles | its 21 ns time constant took current from the follower while it charged | 0.24 pF, a 4 ns time constant |
+| vbn settled slowly | capacitors on vbn and vbnc sat on the mirror's high-impedance node | removed |
+| the DAC's bit inverters reached 1.99 V | a strong vbp pull-down made vbp overshoot 120 mV, and the followers started hard | a weaker pull-down and a faster detector, which leaves the bit inverters at 1.93 V |
+| the block bench hid the slow start | its follower drains sat at their final voltage from t = 0 | they now rise with the supply |
+
+The block bench (`benches/blocks/bias.sp`) gives vrst of 0.438 to 0.461 V over the five corners and both crossings, recovery after the plates reconnect within 10.5 ns of the 11.5 ns track phase, follower current 417 to 436 uA, DAC current 99.5 to 101.1 uA and at most 97.4 uA in all, against 100 uA. Supply ramps of 1 ns, 5 ns and 1 us reach the same steady state. vrst rests on a W = 2 replica nfet, so mismatch adds a few mV of spread that the corner runs do not show, and the 0.18 pF gate capacitor couples supply noise above about 40 MHz into vrst as common mode.
+
+## Crossings
+
+The stress bench was run once at the two crossings that the ranges allow, with `signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9` and `--corner ff_hot --at vdd=1.7`. At ff, 85 C, 1.7 V the worst device sees 1.743 V. At ss, -40 C, 1.9 V the clock generator's hold-side latch pfet (xmholdpb) and the trke_late inverter reach 1.952 V, 2 mV over the limit, because the slow process leaves the small nodes longer between the two devices' transitions. This case is listed in signoff/pending. The trk lead after trke is within 3 ps of its 0.4 ns limit at ss, -40 C, so the fix has to keep the trke_late delay.
