@@ -34,12 +34,12 @@ Findings on the plan
      - A sign-only trim search stops up to one LSB away, and the offset budget had no margin.
      - serious
      - The search ends with a neighbour check. Untrimmed sigma at most 1.5 mV (follower W L = 120 um2). Budget 0.45 + 0.55 + 0.2 mV plus 0.3 mV margin.
-     - trim bench, ten mismatch samples at ss_cold, tt and ff_hot: worst 0.53 mV after trim. ``tests/test_trim.py`` runs the search on known monotonic tables of both senses.
+     - trim bench, ten mismatch samples at ss_cold, tt and ff_hot: worst 0.531 mV after trim. ``tests/test_trim.py`` runs the search on known monotonic tables of both senses.
    * - 5
      - The trim row could take most of CI's 30 minutes.
      - serious
      - One ngspice process per sample, three clock cycles a step from the operating point, 15 transient runs a sample.
-     - 46 to 56 s of CPU per trim sample in the whole run, which takes 5 min 41 s on 8 cores (README).
+     - 28 to 34 s of CPU per trim sample in the CI run, which took 4 min 2 s on 8 cores (README).
    * - 6
      - The held common mode is not vrst, and the low side could reach 0 V at ff, 85 C, where S2 leaks.
      - moderate
@@ -85,4 +85,4 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 3
      - Offset after trim was checked only on typical-process parts.
      - Row offset_trimmed_process runs the ten samples at ss_cold, tt and ff_hot, each trimmed at 1.8 V and 27 C and then held over 1.7 to 1.9 V and -40 to 85 C.
-     - worst 0.53 mV, at ss_cold.
+     - worst 0.531 mV, at ss_cold.

@@ -20,7 +20,7 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole run `signoff run signoff/musth.toml` on 2026-12-24, on the circuits of this commit, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. Every figure is from the schematic netlists; the model and the extracted core are not built yet.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-24 in a clean clone of this commit's circuits, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. Every figure is from the schematic netlists. The model and the extracted core are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole r
 | Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 3 | cycles | tt | 2 | 3 | met on the schematic |
 | SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 77.36 | dBc | ss_cold | 77.36 | 90.95 | met on the schematic |
 | Track bandwidth from a 50 ohm source per side | at least 400 | 615.6 | MHz | ss_hot | 615.6 | 1345.5 | met on the schematic |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.529 | mV | tt sample 5 | 0.017 | 0.529 | met on the schematic |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.53 | mV | tt sample 5 | 0.017 | 0.53 | met on the schematic |
 | Trim range each way from mid code, differential output | at least 20 | 20.466 | mV | ss_cold | 20.466 | 28.613 | met on the schematic |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 191.1 | uV | ff_cold temp=85 | 165.8 | 191.1 | met on the schematic |
 | Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9484 | V | ff_cold | 1.7704 | 1.9484 | met on the schematic |
@@ -39,7 +39,7 @@ The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole r
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 |  | % |  |  |  | not measured (stretch) |
 | Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 152.47 | mV | ss_cold | 152.47 | 665.3 | met on the schematic |
 | Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.31245 | V | ss_cold | 0.31245 | 0.34928 | met on the schematic |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.53 | mV | ss_cold sample 5 | 0.017 | 0.53 | met on the schematic |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.531 | mV | ss_cold sample 5 | 0.017 | 0.531 | met on the schematic |
 
 The plots below were made by `python3 doc/plots.py` from the same run: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
 
@@ -70,9 +70,9 @@ The plots below were made by `python3 doc/plots.py` from the same run: the held-
 | `make test` | the pytest tests of the measurements |
 | `make check` | `make test`, then `signoff run` on each configuration |
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-The whole CI run (`.ci/run`, pytest and the whole sign-off) took CI_TIME on 8 cores. A trim sample took 37 to 62 s of CPU in that run for 15 transient runs in one ngspice process, against an aim of 60 s; the slowest samples ran while eight simulations shared the eight cores.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest and the whole sign-off) took 4 min 2 s on 8 cores. In that run a trim sample took 28 to 34 s of CPU for 15 transient runs in one ngspice process.
 
 ## Files
 
@@ -83,4 +83,4 @@ The whole CI run (`.ci/run`, pytest and the whole sign-off) took CI_TIME on 8 co
 | musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, trim search and the trim bench |
 | signoff/ | musth.toml, the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, and the datasheet plots with their generator plots.py (which needs matplotlib) |
