@@ -1,13 +1,9 @@
 MUSTH hold bench: held gain, right plates and current-source margin at full scale
 
-.include ../circuits/musth.spice
+.include macro.spice
 
-.param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
-
-* supplies and reference
+* supply
 Vdd vdd 0 {vdd}
-Vss vss 0 0
-Iref vdd iref 20u
 
 * full-scale differential input, positive for three cycles and then negative
 Vinp sourcep 0 PWL(0 0.8 77n 0.8 78n 0.4)
@@ -18,20 +14,6 @@ Rinn sourcen vinn 50
 * clock from 50 ohm, falling edges at 13.5 ns + 25 ns k
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
-
-* trim pins
-Vtrim5 trim5 0 {vdd*code5}
-Vtrim4 trim4 0 {vdd*code4}
-Vtrim3 trim3 0 {vdd*code3}
-Vtrim2 trim2 0 {vdd*code2}
-Vtrim1 trim1 0 {vdd*code1}
-Vtrim0 trim0 0 {vdd*code0}
-
-Xdut vinp vinn voutp voutn clk trim5 trim4 trim3 trim2 trim1 trim0 iref vdd vss musth
-
-* ADC sampling capacitors
-XCadcp voutp vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-XCadcn voutn vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 .tran 20p 151n
 

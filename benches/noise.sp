@@ -1,14 +1,12 @@
 MUSTH noise bench: sampled track noise and hold noise from .noise, mid code
 
-.include ../circuits/musth.spice
+.include macro.spice
 
 .param rgate=1e12 rplate=1e12 clockfirst=0
 .param gatep=2.4 gaten=2.4 rightp=0.5 rightn=0.5 leftp=0.6
 
-* supplies and reference
+* supply
 Vdd vdd 0 {vdd}
-Vss vss 0 0
-Iref vdd iref 20u
 
 * inputs at the common mode for three cycles, then 0.1 V differential
 Vinp sourcep 0 PWL(0 0.6 77n 0.6 78n 0.65) AC 0.5
@@ -20,20 +18,6 @@ Rinn sourcen vinn 50
 * clockfirst = 1 holds it high at the operating point, which is track.
 Vclk clocksource 0 PULSE({vdd*clockfirst} {vdd*(1-clockfirst)} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
-
-* mid code
-Vtrim5 trim5 0 {vdd}
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-
-Xdut vinp vinn voutp voutn clk trim5 trim4 trim3 trim2 trim1 trim0 iref vdd vss musth
-
-* ADC sampling capacitors
-XCadcp voutp vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-XCadcn voutn vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * operating-point forcing
 * .ic does not reach .noise, and the boosted gates and the held plates have no DC path. Each is

@@ -1,11 +1,9 @@
 MUSTH trackbw bench: held samples of coherent tones up to 1.6 GHz against a 3.75 MHz reference
 
-.include ../circuits/musth.spice
+.include macro.spice
 
-* supplies and reference
+* supply
 Vdd vdd 0 {vdd}
-Vss vss 0 0
-Iref vdd iref 20u
 
 * tones of 10 mV differential each, in series with the common mode, aliased to bins 1 to 15 of 32
 Vcmp p0 0 0.6
@@ -34,20 +32,6 @@ Rinn n9 vinn 50
 * clock from 50 ohm, falling edges at 13.5 ns + 25 ns k
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
-
-* mid code
-Vtrim5 trim5 0 {vdd}
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
-
-Xdut vinp vinn voutp voutn clk trim5 trim4 trim3 trim2 trim1 trim0 iref vdd vss musth
-
-* ADC sampling capacitors
-XCadcp voutp vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-XCadcn voutn vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 * 32 read instants from the sixth, one linearized point at the end of each hold
 .tran 25n 925n 150n 20p

@@ -14,13 +14,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from musth.spectrum import power_spectrum  # noqa: E402
-from musth.waveforms import read_columns  # noqa: E402
+from musth.waveforms import read_samples  # noqa: E402
 
 TONE = re.compile(r"^tone\s+(\S+) MHz\s+(\S+) dB")
 
 
 def spectrum_plot(spec, out):
-    samples = read_columns(spec / "sfdr" / "tt" / "samples.txt", columns=2)[:, 1]
+    samples = read_samples(spec / "sfdr" / "tt" / "samples.txt", 64)
     power = power_spectrum(samples)
     decibels = 10 * np.log10(power / power.max() + 1e-20)
     frequencies = np.arange(len(power)) * 40 / len(samples)

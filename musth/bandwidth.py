@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from musth.waveforms import WaveformError, read_columns
+from musth.waveforms import WaveformError, read_samples
 
 TONE = re.compile(r"^vtone(\w+)p\s+\S+\s+\S+\s+sin\(\s*0\s+(\S+)\s+(\S+)\s*\)", re.IGNORECASE)
 
@@ -77,10 +77,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        data = read_columns(arguments.samples, columns=2)
-        if len(data) != arguments.count:
-            raise WaveformError(f"{len(data)} samples, expected {arguments.count}")
-        gains = tone_gains(data[:, 1], arguments.rate, read_tones(arguments.deck))
+        samples = read_samples(arguments.samples, arguments.count)
+        gains = tone_gains(samples, arguments.rate, read_tones(arguments.deck))
     except WaveformError as error:
         print(f"bandwidth: {error}", file=sys.stderr)
         return 1
@@ -91,7 +89,7 @@ def main(argv=None):
     if crossing is None:
         # Every tone is within 3 dB, so the highest tone is a lower bound.
         crossing = gains[-1][0]
-        print(f"no tone is 3 dB down; bw_mhz is the highest tone, a lower bound")
+        print("no tone is 3 dB down, so bw_mhz is the highest tone, a lower bound")
     print(f"bw_mhz = {crossing / 1e6:.1f}")
     return 0
 

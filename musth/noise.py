@@ -31,7 +31,7 @@ def read_values(path):
             value = float(match.group(2))
         except ValueError as error:
             raise NoiseError(f"{path}:{number}: not a number: {line!r}") from error
-        if not math.isfinite(value) or value < 0 and match.group(1).startswith("onoise"):
+        if not math.isfinite(value) or (value < 0 and match.group(1).startswith("onoise")):
             raise NoiseError(f"{path}:{number}: bad value {value}")
         values[match.group(1).lower()] = value
     return values

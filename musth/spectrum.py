@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from musth.waveforms import WaveformError, read_columns
+from musth.waveforms import WaveformError, read_samples
 
 
 def power_spectrum(samples):
@@ -46,10 +46,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        data = read_columns(arguments.samples, columns=2)
-        if len(data) != arguments.count:
-            raise WaveformError(f"{len(data)} samples, expected {arguments.count}")
-        sfdr, sndr = sfdr_sndr(data[:, 1], arguments.bin)
+        sfdr, sndr = sfdr_sndr(read_samples(arguments.samples, arguments.count), arguments.bin)
     except WaveformError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1

@@ -19,13 +19,9 @@ TEMPERATURES = (-40, 27, 85)
 DECK = """MUSTH trim sample
 .include {header}
 .include {netlist}
-.include {root}/circuits/musth.spice
-
-.param code5=1 code4=0 code3=0 code2=0 code1=0 code0=0
+.include {root}/benches/macro.spice
 
 Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Iref vdd iref 20u
 
 * inputs shorted to the common mode through their source resistors
 Vcm common 0 0.6
@@ -34,18 +30,6 @@ Rinn common vinn 50
 
 Vclk clocksource 0 PULSE(0 {{vdd}} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
-
-Vtrim5 trim5 0 {{vdd*code5}}
-Vtrim4 trim4 0 {{vdd*code4}}
-Vtrim3 trim3 0 {{vdd*code3}}
-Vtrim2 trim2 0 {{vdd*code2}}
-Vtrim1 trim1 0 {{vdd*code1}}
-Vtrim0 trim0 0 {{vdd*code0}}
-
-Xdut vinp vinn voutp voutn clk trim5 trim4 trim3 trim2 trim1 trim0 iref vdd vss musth
-
-XCadcp voutp vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
-XCadcn voutn vss sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 
 .tran 50p 75n
 .end

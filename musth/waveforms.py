@@ -37,6 +37,14 @@ def read_columns(path, columns=None):
     return data
 
 
+def read_samples(path, count):
+    """The second column of a two-column wrdata file of held samples, which must hold count rows."""
+    data = read_columns(path, columns=2)
+    if len(data) != count:
+        raise WaveformError(f"{path}: {len(data)} samples, expected {count}")
+    return data[:, 1]
+
+
 def read_raw(path):
     """Read the first plot of a binary ngspice raw file as {name: array}."""
     try:
@@ -76,11 +84,9 @@ def read_raw(path):
         raise WaveformError(f"{path}: {len(names)} variables listed, header says {count}")
 
     start = marker + len(b"Binary:\n")
-    size = count * points
-    values = np.frombuffer(blob, dtype="<f8", count=size, offset=start) if len(blob) >= start + 8 * size else None
-    if values is None:
+    if len(blob) < start + 8 * count * points:
         raise WaveformError(f"{path}: data is shorter than {points} points")
-    values = values.reshape(points, count)
+    values = np.frombuffer(blob, dtype="<f8", count=count * points, offset=start).reshape(points, count)
     if not np.all(np.isfinite(values)):
         raise WaveformError(f"{path}: data is not finite")
     return {name: values[:, index] for index, name in enumerate(names)}

@@ -79,7 +79,7 @@ The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest and the 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit per block: bootswitch, follower, musth_core, clkgen, trimdac, bias, and the top cell musth |
-| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange) and block benches in benches/blocks |
+| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
 | musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, trim search and the trim bench |
 | signoff/ | musth.toml, the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases |

@@ -43,7 +43,7 @@ After the clock generator was reworked (see below), the fast trk edge (36 to 40 
 | M8, M4 and M9 saw 1.965 V | the trk edge kicked p 28 mV above vdd through M5 and M6 while the gate sat slightly below vss | 15 fF MIM on p |
 | M12 saw 1.96 V | release was kicked above vdd at the trk edges | 20 fF MIM on release |
 
-With these the stress bench gives 1.948 V at ff, -40 C and 1.9475 V at ff, 85 C, met with little margin. The bootswitch block bench at tt then gives 49.6 ohm at 0.6 V, an even part of -0.04 ohm, a change of 3.9 ohm, a boost of 1.51 V and start-up in 2 cycles.
+With these the stress bench gives 1.948 V at ff, -40 C and 1.9475 V at ff, 85 C, met with little margin. The kicks start at the trk edge itself. Slowing the clock generator's trk driver would remove them at their source, but that edge also starts the S1 gate discharge, whose margin to hld rising is 0.14 ns at ff, 85 C, so in this first cut the switch's own nodes carry the loads. The bootswitch block bench at tt then gives 49.6 ohm at 0.6 V, an even part of -0.04 ohm, a change of 3.9 ohm, a boost of 1.51 V and start-up in 2 cycles.
 
 The deep n-well has to be drawn with the core.
 
