@@ -19,7 +19,7 @@ Findings on the plan
      - Track bandwidth cannot be seen at the outputs, because in track S2 holds the follower gates at vrst. A track .noise run at the outputs would also read only part of the kT/C term.
      - serious
      - The trackbw bench measures held samples of nine coherent tones up to 1.59 GHz against a 3.75 MHz tone and interpolates the -3 dB frequency. The track noise run reads the hold capacitors' charge variable.
-     - trackbw bench at every corner, 615.6 MHz at ss_hot and 1345.5 MHz at the fastest corner. ``tests/test_bandwidth.py`` checks the interpolation against one-pole answers.
+     - trackbw bench at every corner, 615.5 MHz at ss_hot and 1345.4 MHz at the fastest corner. ``tests/test_bandwidth.py`` checks the interpolation against one-pole answers.
    * - 2
      - S3's thermal noise reaches the outputs through the followers' band and was under-counted. With the current source and the DAC the total reached 200 to 205 uV at ff, 85 C.
      - serious
@@ -34,12 +34,12 @@ Findings on the plan
      - A sign-only trim search stops up to one LSB away, and the offset budget had no margin.
      - serious
      - The search ends with a neighbour check. Untrimmed sigma at most 1.5 mV (follower W L = 120 um2). Budget 0.45 + 0.55 + 0.2 mV plus 0.3 mV margin.
-     - trim bench, ten mismatch samples at ss_cold, tt and ff_hot: worst 0.531 mV after trim. ``tests/test_trim.py`` runs the search on known monotonic tables of both senses.
+     - trim bench, ten mismatch samples at ss_cold, tt and ff_hot: worst 0.532 mV after trim. ``tests/test_trim.py`` runs the search on known monotonic tables of both senses.
    * - 5
      - The trim row could take most of CI's 30 minutes.
      - serious
      - One ngspice process per sample, three clock cycles a step from the operating point, 15 transient runs a sample.
-     - 28 to 34 s of CPU per trim sample in the CI run, which took 4 min 2 s on 8 cores (README).
+     - 26 to 38 s of CPU per trim sample in the CI run, which took 3 min 58 s on 8 cores (README).
    * - 6
      - The held common mode is not vrst, and the low side could reach 0 V at ff, 85 C, where S2 leaks.
      - moderate
@@ -85,4 +85,4 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 3
      - Offset after trim was checked only on typical-process parts.
      - Row offset_trimmed_process runs the ten samples at ss_cold, tt and ff_hot, each trimmed at 1.8 V and 27 C and then held over 1.7 to 1.9 V and -40 to 85 C.
-     - worst 0.531 mV, at ss_cold.
+     - worst 0.532 mV, at ss_cold.

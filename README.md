@@ -27,19 +27,19 @@ The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole s
 | Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.91359 | V/V | tt | 0.91359 | 0.91359 | met on the schematic |
 | Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.92207 | V/V | ss_cold | 0.90468 | 0.92207 | met on the schematic |
 | Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 3 | cycles | tt | 2 | 3 | met on the schematic |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 77.36 | dBc | ss_cold | 77.36 | 90.95 | met on the schematic |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 615.6 | MHz | ss_hot | 615.6 | 1345.5 | met on the schematic |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.57 | dBc | ss_cold | 76.57 | 89.57 | met on the schematic |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 615.5 | MHz | ss_hot | 615.5 | 1345.4 | met on the schematic |
 | Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.53 | mV | tt sample 5 | 0.017 | 0.53 | met on the schematic |
 | Trim range each way from mid code, differential output | at least 20 | 20.466 | mV | ss_cold | 20.466 | 28.613 | met on the schematic |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 191.1 | uV | ff_cold temp=85 | 165.8 | 191.1 | met on the schematic |
 | Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9484 | V | ff_cold | 1.7704 | 1.9484 | met on the schematic |
 | Power at 40 MS/s with the SFDR input | at most 2.8 | 1.8655 | mW | tt | 1.8655 | 1.8655 | met on the schematic |
 | Model SFDR minus transistor SFDR, magnitude, typical | at most 3 |  | dB |  |  |  | not measured |
-| SFDR stretch | at least 66 | 77.36 | dBc | ss_cold | 77.36 | 90.95 | met on the schematic (stretch) |
+| SFDR stretch | at least 66 | 76.57 | dBc | ss_cold | 76.57 | 89.57 | met on the schematic (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 |  | % |  |  |  | not measured (stretch) |
 | Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 152.47 | mV | ss_cold | 152.47 | 665.3 | met on the schematic |
 | Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.31245 | V | ss_cold | 0.31245 | 0.34928 | met on the schematic |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.531 | mV | ss_cold sample 5 | 0.017 | 0.531 | met on the schematic |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.532 | mV | ss_cold sample 5 | 0.017 | 0.532 | met on the schematic |
 
 The plots below were made by `python3 doc/plots.py` from the same run: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
 
@@ -72,7 +72,7 @@ The plots below were made by `python3 doc/plots.py` from the same run: the held-
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest and the whole sign-off) took 4 min 2 s on 8 cores. In that run a trim sample took 28 to 34 s of CPU for 15 transient runs in one ngspice process.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest and the whole sign-off) took 3 min 58 s on 8 cores. In that run a trim sample took 26 to 38 s of CPU for 15 transient runs in one ngspice process.
 
 ## Files
 

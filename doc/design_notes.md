@@ -63,7 +63,7 @@ The trackbw bench gave 399 MHz at ss_hot, against 400 MHz. An operating-point re
 
 ## SFDR floor
 
-At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2, output-capacitor and bootstrap changes, the whole run gives 77.4 dBc at ss_cold and up to 91.0 dBc at the other corners. The floor run at -20 dBFS that the model comparison needs is not done yet.
+At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2, output-capacitor and bootstrap changes, the CI run gives 76.6 dBc at ss_cold and up to 89.6 dBc at the other corners. The floor run at -20 dBFS that the model comparison needs is not done yet.
 
 ## Clock generator
 
