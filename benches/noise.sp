@@ -25,10 +25,10 @@ Rclk clocksource clk 50
 * plates only in hold, and neither in the transient.
 Vforcegp forcegp 0 {gatep}
 Rforcegp forcegp forcegp1 {rgate}
-Lforcegp forcegp1 xdut.xcore.xs1p.gate 1k
+Lforcegp forcegp1 xdut.xcore.gatep 1k
 Vforcegn forcegn 0 {gaten}
 Rforcegn forcegn forcegn1 {rgate}
-Lforcegn forcegn1 xdut.xcore.xs1n.gate 1k
+Lforcegn forcegn1 xdut.xcore.gaten 1k
 Vforcerp forcerp 0 {rightp}
 Rforcerp forcerp forcerp1 {rplate}
 Lforcerp forcerp1 xdut.xcore.rightp 1k
@@ -45,14 +45,14 @@ Echarge charge chargeleft xdut.xcore.rightn xdut.xcore.rightp 1
 .param cshare=1
 
 .control
-save vinp vinn voutp voutn xdut.xcore.xs1p.gate xdut.xcore.xs1n.gate
+save vinp vinn voutp voutn xdut.xcore.gatep xdut.xcore.gaten
 save xdut.xcore.rightp xdut.xcore.rightn xdut.xcore.leftp xdut.xcore.leftn
 save @m.xdut.xcore.xs1p.xs1.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xcore.xs1n.xs1.msky130_fd_pr__nfet_01v8[gds]
 
 * transient: track state at common mode, hold levels, and the gains at 0.1 V
 tran 20p 150n
-meas tran gate_p_tran find v(xdut.xcore.xs1p.gate) at=60n
-meas tran gate_n_tran find v(xdut.xcore.xs1n.gate) at=60n
+meas tran gate_p_tran find v(xdut.xcore.gatep) at=60n
+meas tran gate_n_tran find v(xdut.xcore.gaten) at=60n
 meas tran gds_tran find @m.xdut.xcore.xs1p.xs1.msky130_fd_pr__nfet_01v8[gds] at=60n
 meas tran right_p0 find v(xdut.xcore.rightp) at=75n
 meas tran right_n0 find v(xdut.xcore.rightn) at=75n
@@ -84,7 +84,7 @@ reset
 op
 let resistance_op = 1 / @m.xdut.xcore.xs1p.xs1.msky130_fd_pr__nfet_01v8[gds]
 echo "gate_tran = $gatep" > noise_check.txt
-let gate_op = v(xdut.xcore.xs1p.gate)
+let gate_op = v(xdut.xcore.gatep)
 echo "gate_op = $&gate_op" >> noise_check.txt
 echo "resistance_tran = $resistance_tran" >> noise_check.txt
 echo "resistance_op = $&resistance_op" >> noise_check.txt

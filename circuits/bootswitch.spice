@@ -1,6 +1,6 @@
 * Bootstrapped sampling switch S1 with its clock doubler
 
-.subckt bootswitch in out trk hld vdd vss
+.subckt bootswitch in out gate trk hld vdd vss
 
 * clock inverter
 * Drives M10 and M12 with edges near 100 ps.
@@ -66,9 +66,5 @@ XM10 mid trkb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58
 * W = 20 gives about 45 ohm at mid input at typical, inside the 60 ohm budget with body effect.
 * Four fingers share the drain.
 XS1 in gate out vss sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=12.32 ps=18.48
-
-* wire loads
-* gate line to S1, about 8 fF
-XCwire_gate gate vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 .ends bootswitch

@@ -6,8 +6,8 @@
 .subckt musth_core vinp vinn voutp voutn trke trk hld vrst vbp vdd vss
 
 * sampling switches
-XS1p vinp leftp trk hld vdd vss bootswitch
-XS1n vinn leftn trk hld vdd vss bootswitch
+XS1p vinp leftp gatep trk hld vdd vss bootswitch
+XS1n vinn leftn gaten trk hld vdd vss bootswitch
 
 * hold capacitors
 * 1.2 pF each. The metal3 bottom plate (c1) is on the driven left node and the capm top plate (c0)
@@ -30,16 +30,5 @@ XS3 leftp hld leftn vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.1
 * The held voltage is inverted, so the p side drives voutn
 Xfp rightp voutn vbp vdd vss follower
 Xfn rightn voutp vbp vdd vss follower
-
-* wire loads
-* left plates, about 16 fF each from the switch to the capacitor array
-XCwire_leftp leftp vss sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8
-XCwire_leftn leftn vss sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8
-* right plates, about 8 fF each to the follower gate
-XCwire_rightp rightp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCwire_rightn rightn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* outputs, about 24 fF each to the macro pins
-XCwire_voutp voutp vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
-XCwire_voutn voutn vss sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 
 .ends musth_core

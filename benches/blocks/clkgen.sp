@@ -43,7 +43,7 @@ XCwire_hld hld 0 sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9
 
 .control
 set num_threads=1
-save clk trke trk hld half i(Vclock) xcore.xs1p.gate xcore.xs1n.gate
+save clk trke trk hld half i(Vclock) xcore.gatep xcore.gaten
 tran 5p 101.5n 0 5p
 
 * third falling clock edge near 63.5 ns
@@ -60,8 +60,8 @@ meas tran trk_rise when v(trk)=v(half) rise=1 td=70n
 
 * S1 gates at the supply's half point
 * The bootstrap's own inverter delays the gate behind trk. The gate must be low before hld rises.
-meas tran gate_p_fall when v(xcore.xs1p.gate)=v(half) fall=1 td=60n
-meas tran gate_n_fall when v(xcore.xs1n.gate)=v(half) fall=1 td=60n
+meas tran gate_p_fall when v(xcore.gatep)=v(half) fall=1 td=60n
+meas tran gate_n_fall when v(xcore.gaten)=v(half) fall=1 td=60n
 
 * edges, 10 to 90 percent
 let low = 0.1*2*v(half)[0]
