@@ -11,6 +11,17 @@ Vinn sourcen 0 PWL(0 0.4 77n 0.4 78n 0.8)
 Rinp sourcep vinp 50
 Rinn sourcen vinn 50
 
+* current-source replicas
+* A flat extracted core renumbers its devices, so each follower's current source is copied here at
+* the same gate, source and drain voltages, and the copy's saturation voltage is read. The copies
+* hang on controlled sources and load nothing in the macro. They carry their own mismatch draw.
+Esupply replica_supply 0 vdd 0 1
+Egate replica_gate 0 xdut.vbp 0 1
+Edrainp replica_drainp 0 voutn 0 1
+Edrainn replica_drainn 0 voutp 0 1
+XMreplicap replica_drainp replica_gate replica_supply replica_supply sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
+XMreplican replica_drainn replica_gate replica_supply replica_supply sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
+
 * clock from 50 ohm, falling edges at 13.5 ns + 25 ns k
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
@@ -19,7 +30,7 @@ Rclk clocksource clk 50
 
 .control
 save voutp voutn vdd xdut.xcore.rightp xdut.xcore.rightn
-save @m.xdut.xcore.xfp.xms.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xfn.xms.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat] @m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat]
 
 * mid code
 run
@@ -41,8 +52,8 @@ print gain right_min_v
 
 * source margin in track and hold, both signs
 let margin = 10
-let marginp = v(vdd) - v(voutn) - abs(@m.xdut.xcore.xfp.xms.msky130_fd_pr__pfet_01v8[vdsat])
-let marginn = v(vdd) - v(voutp) - abs(@m.xdut.xcore.xfn.xms.msky130_fd_pr__pfet_01v8[vdsat])
+let marginp = v(vdd) - v(voutn) - abs(@m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat])
+let marginn = v(vdd) - v(voutp) - abs(@m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat])
 foreach side p n
   foreach t 63.4n 75n 138.4n 150n
     meas tran point find margin$side at=$t
@@ -59,8 +70,8 @@ alterparam code5 = 0
 reset
 run
 let margin = 10
-let marginp = v(vdd) - v(voutn) - abs(@m.xdut.xcore.xfp.xms.msky130_fd_pr__pfet_01v8[vdsat])
-let marginn = v(vdd) - v(voutp) - abs(@m.xdut.xcore.xfn.xms.msky130_fd_pr__pfet_01v8[vdsat])
+let marginp = v(vdd) - v(voutn) - abs(@m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat])
+let marginn = v(vdd) - v(voutp) - abs(@m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat])
 foreach side p n
   foreach t 63.4n 75n 138.4n 150n
     meas tran point find margin$side at=$t
@@ -82,8 +93,8 @@ alterparam code0 = 1
 reset
 run
 let margin = 10
-let marginp = v(vdd) - v(voutn) - abs(@m.xdut.xcore.xfp.xms.msky130_fd_pr__pfet_01v8[vdsat])
-let marginn = v(vdd) - v(voutp) - abs(@m.xdut.xcore.xfn.xms.msky130_fd_pr__pfet_01v8[vdsat])
+let marginp = v(vdd) - v(voutn) - abs(@m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat])
+let marginn = v(vdd) - v(voutp) - abs(@m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat])
 foreach side p n
   foreach t 63.4n 75n 138.4n 150n
     meas tran point find margin$side at=$t

@@ -2,7 +2,7 @@ MUSTH noise bench: sampled track noise and hold noise from .noise, mid code
 
 .include macro.spice
 
-.param rgate=1e12 rplate=1e12 clockfirst=0
+.param rgate=1e12 rplate=1e12 clockfirst=0 itest=0
 .param gatep=2.4 gaten=2.4 rightp=0.5 rightn=0.5 leftp=0.6
 
 * supply
@@ -39,6 +39,17 @@ Vforcelp forcelp 0 {leftp}
 Rforcelp forcelp forcelp1 {rplate}
 Lforcelp forcelp1 xdut.xcore.leftp 1k
 
+* switch resistance probes
+* 100 uA into the p left plate and out of the n left plate, for 7 ns of the third track phase and
+* in an operating point of its own, returns through S1 alone, so the drop from each left plate to
+* its input is R(S1) times the current. A forced node that is not the gate leaves the operating
+* point's R(S1) far off. vrst still recovers from the reset through the track phase, and its
+* common-mode current through both switches read one side 2% high and the other 2% low, so the
+* check takes the mean of the two switches from the difference of the two drops.
+.param iprobe=100u
+Itestp 0 xdut.xcore.leftp DC {itest} PWL(0 0 55n 0 55.1n {iprobe} 62n {iprobe} 62.1n 0)
+Itestn xdut.xcore.leftn 0 DC {itest} PWL(0 0 55n 0 55.1n {iprobe} 62n {iprobe} 62.1n 0)
+
 * charge variable of the hold capacitors, (C (VL - VR) - Cp VR) / (C + Cp) per side, differential
 Echargeleft chargeleft 0 xdut.xcore.leftp xdut.xcore.leftn {cshare}
 Echarge charge chargeleft xdut.xcore.rightn xdut.xcore.rightp 1
@@ -47,13 +58,19 @@ Echarge charge chargeleft xdut.xcore.rightn xdut.xcore.rightp 1
 .control
 save vinp vinn voutp voutn xdut.xcore.gatep xdut.xcore.gaten
 save xdut.xcore.rightp xdut.xcore.rightn xdut.xcore.leftp xdut.xcore.leftn
-save @m.xdut.xcore.xs1p.xs1.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xcore.xs1n.xs1.msky130_fd_pr__nfet_01v8[gds]
 
 * transient: track state at common mode, hold levels, and the gains at 0.1 V
 tran 20p 150n
-meas tran gate_p_tran find v(xdut.xcore.gatep) at=60n
-meas tran gate_n_tran find v(xdut.xcore.gaten) at=60n
-meas tran gds_tran find @m.xdut.xcore.xs1p.xs1.msky130_fd_pr__nfet_01v8[gds] at=60n
+
+meas tran gate_p_tran find v(xdut.xcore.gatep) at=61.5n
+meas tran gate_n_tran find v(xdut.xcore.gaten) at=61.5n
+let drop_p = v(xdut.xcore.leftp) - v(vinp)
+let drop_n = v(xdut.xcore.leftn) - v(vinn)
+meas tran drop_p_off find drop_p at=54.5n
+meas tran drop_p_on find drop_p at=61.5n
+meas tran drop_n_off find drop_n at=54.5n
+meas tran drop_n_on find drop_n at=61.5n
+let resistance_tran = ((drop_p_on - drop_p_off) - (drop_n_on - drop_n_off)) / 200e-6
 meas tran right_p0 find v(xdut.xcore.rightp) at=75n
 meas tran right_n0 find v(xdut.xcore.rightn) at=75n
 meas tran left_0 find v(xdut.xcore.leftp) at=75n
@@ -64,7 +81,6 @@ meas tran out_0 find out at=75n
 meas tran out_1 find out at=150n
 let cshare = abs((right_p1 - right_n1) - (right_p0 - right_n0)) / 0.1
 let follower_gain = abs((out_1 - out_0) / ((right_p1 - right_n1) - (right_p0 - right_n0)))
-let resistance_tran = 1 / gds_tran
 set gatep = "$&gate_p_tran"
 set gaten = "$&gate_n_tran"
 set rightp = "$&right_p0"
@@ -80,16 +96,22 @@ alterparam clockfirst = 1
 alterparam gatep = $gatep
 alterparam gaten = $gaten
 alterparam cshare = $cshare
+alterparam itest = 100e-6
 reset
 op
-let resistance_op = 1 / @m.xdut.xcore.xs1p.xs1.msky130_fd_pr__nfet_01v8[gds]
-echo "gate_tran = $gatep" > noise_check.txt
-let gate_op = v(xdut.xcore.gatep)
-echo "gate_op = $&gate_op" >> noise_check.txt
+let gate_p_op = v(xdut.xcore.gatep)
+let gate_n_op = v(xdut.xcore.gaten)
+let resistance_op = ((v(xdut.xcore.leftp) - v(vinp)) - (v(xdut.xcore.leftn) - v(vinn))) / 200e-6
+echo "gate_p_tran = $gatep" > noise_check.txt
+echo "gate_p_op = $&gate_p_op" >> noise_check.txt
+echo "gate_n_tran = $gaten" >> noise_check.txt
+echo "gate_n_op = $&gate_n_op" >> noise_check.txt
 echo "resistance_tran = $resistance_tran" >> noise_check.txt
 echo "resistance_op = $&resistance_op" >> noise_check.txt
 echo "charge_share = $cshare" >> noise_check.txt
 echo "follower_gain = $follower_gain" >> noise_check.txt
+alterparam itest = 0
+reset
 noise v(charge) Vinp dec 20 100k 100g 1
 setplot noise2
 print all > noise_track.txt

@@ -8,6 +8,7 @@ import sys
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 GRAND_TOTAL = "onoise_total"
 AGREEMENT = 0.02
+CHECKED = [("gate_p_tran", "gate_p_op"), ("gate_n_tran", "gate_n_op"), ("resistance_tran", "resistance_op")]
 
 
 class NoiseError(ValueError):
@@ -77,7 +78,7 @@ def by_block(devices, scale=1.0):
 
 def combine(track, hold, check):
     """Output noise in V rms: the sampled track noise through the follower, plus the hold noise."""
-    for first, second in (("gate_tran", "gate_op"), ("resistance_tran", "resistance_op")):
+    for first, second in CHECKED:
         if first not in check or second not in check:
             raise NoiseError(f"the check lacks {first} or {second}")
         if abs(check[second] - check[first]) > AGREEMENT * abs(check[first]):

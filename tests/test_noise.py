@@ -27,10 +27,27 @@ def test_contributions_by_block():
     assert blocks["xcore.xs2p"] == pytest.approx(24e-6)
 
 
-def test_operating_point_disagreement_fails(tmp_path):
+@pytest.mark.parametrize("line, wrong", [
+    ("resistance_op = 51.25", "resistance_op = 52.5"),
+    ("resistance_tran = 51.20", "resistance_tran = 50.1"),
+    ("gate_n_op = 2.122", "gate_n_op = 2.07"),
+    ("gate_p_tran = 2.123", "gate_p_tran = 2.18"),
+])
+def test_operating_point_disagreement_fails(tmp_path, line, wrong):
     for name in ("noise_track.txt", "noise_hold.txt"):
         shutil.copy(CASES / name, tmp_path / name)
-    check = (CASES / "noise_check.txt").read_text().replace("resistance_op = 51.25", "resistance_op = 52.5")
+    check = (CASES / "noise_check.txt").read_text()
+    assert line in check
+    (tmp_path / "noise_check.txt").write_text(check.replace(line, wrong))
+    assert noise.main([str(tmp_path)]) == 1
+
+
+def test_missing_check_fails(tmp_path):
+    for name in ("noise_track.txt", "noise_hold.txt"):
+        shutil.copy(CASES / name, tmp_path / name)
+    check = (CASES / "noise_check.txt").read_text()
+    assert "gate_n_op = 2.122\n" in check
+    check = check.replace("gate_n_op = 2.122\n", "")
     (tmp_path / "noise_check.txt").write_text(check)
     assert noise.main([str(tmp_path)]) == 1
 
