@@ -1,15 +1,21 @@
 CONFIG := signoff/musth.toml
 CORNER ?= tt
 SAMPLES ?= 0
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ corners trim test check
+.PHONY: typ corners core trim test check
 
 typ:
 	signoff sim $(CONFIG) hold --corner tt
 	signoff sim $(CONFIG) sfdr --corner tt
 
-corners:
+corners: core
 	signoff run $(CONFIG)
+
+core:
+	mkdir -p build
+	$(MAGIC) layout/musth_core.tcl > build/musth_core.magic.log 2>&1 || (tail -20 build/musth_core.magic.log; exit 1)
+	test -s build/musth_core.gds
 
 # SAMPLES=0 trims the nominal part; 2 or more run that many mismatch samples.
 trim:
@@ -18,7 +24,7 @@ trim:
 test:
 	python3 -m pytest -q tests
 
-check: test
+check: test core
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done

@@ -10,10 +10,17 @@ XS1p vinp leftp gatep trk hld vdd vss bootswitch
 XS1n vinn leftn gaten trk hld vdd vss bootswitch
 
 * hold capacitors
-* 1.2 pF each. The metal3 bottom plate (c1) is on the driven left node and the capm top plate (c0)
-* on the isolated right node, so the larger substrate parasitic is never on the sampled node.
-XChp rightp leftp sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
-XChn rightn leftn sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
+* 1.24 pF each, four 12.25 um units, which the layout interleaves about a common centre. The metal3
+* bottom plate (c1) is on the driven left node and the capm top plate (c0) on the isolated right
+* node, so the larger substrate parasitic is never on the sampled node.
+XChp1 rightp leftp sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChp2 rightp leftp sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChp3 rightp leftp sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChp4 rightp leftp sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChn1 rightn leftn sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChn2 rightn leftn sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChn3 rightn leftn sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
+XChn4 rightn leftn sky130_fd_pr__cap_mim_m3_1 W=12.25 L=12.25
 
 * reset switches to vrst
 * W = 26 gives 40 ohm at typical. Its source sits at vrst, so body effect costs about 0.1 V of
