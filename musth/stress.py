@@ -57,6 +57,7 @@ def main(argv=None):
     parser.add_argument("raw", help="binary raw file with every node of the macro")
     parser.add_argument("deck", help="the deck as run")
     parser.add_argument("--instance", default="xdut", help="top-level instance of the macro")
+    parser.add_argument("--core", default="xcore", help="instance of the core inside the macro")
     parser.add_argument("--outputs", default="voutp,voutn")
     parser.add_argument("--first-read", type=float, required=True, help="first read instant in s")
     parser.add_argument("--period", type=float, required=True)
@@ -70,6 +71,10 @@ def main(argv=None):
         if "time" not in waves:
             raise WaveformError(f"{arguments.raw} is not a transient")
         mos = devices(arguments.deck, arguments.instance)
+        core = f"{arguments.instance}.{arguments.core}."
+        core_devices = sum(1 for label, *_ in mos if label.startswith(core))
+        if not core_devices:
+            raise NetlistError(f"{arguments.deck}: no MOS devices under {core.rstrip('.')}")
         ranked = device_stress(waves, mos)
         outputs = [node_voltage(waves, node) for node in arguments.outputs.split(",")]
         read_times = arguments.first_read + arguments.period * np.arange(arguments.reads)
@@ -83,6 +88,7 @@ def main(argv=None):
         return 1
 
     print(f"devices = {len(mos)}")
+    print(f"core_devices = {core_devices}")
     for volts, label, quantity, instant in ranked[: arguments.list]:
         print(f"stress {volts:.4f} V {quantity} of {label} at {instant * 1e9:.3f} ns")
     print(f"vmax_v = {ranked[0][0]:.4f}")

@@ -21,6 +21,28 @@ def test_flatten_maps_ports_and_internal_nodes():
     }
 
 
+def test_flatten_reads_an_extracted_core():
+    found = {label: (kind, nodes) for label, kind, _, *nodes in devices(str(CASES / "stress_flat.sp"), "xdut")}
+    assert found["xdut.xcore.x0"] == ("n", ["xdut.xcore.a_120_n45#", "input", "0", "0"])
+    assert found["xdut.xcore.x1"] == ("p", ["output", "xdut.xcore.a_120_n45#", "vdd", "vdd"])
+    assert len(found) == 4
+
+
+def rc_raw(folder):
+    deck = folder / "rc.sp"
+    deck.write_text("RC charge\nV1 in 0 PWL(0 0 1p 1)\nR1 in out 1k\nC1 out 0 1p\n"
+                    ".control\nset filetype=binary\ntran 1p 5n 0 1p\nwrite rc.raw\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, check=True, capture_output=True)
+    return folder / "rc.raw"
+
+
+def test_main_fails_without_core_devices(tmp_path, capsys):
+    raw = rc_raw(tmp_path)
+    arguments = [str(raw), str(NETLIST), "--outputs", "out", "--first-read", "1e-9", "--period", "1e-9", "--reads", "4"]
+    assert stress.main(arguments) == 1
+    assert "no MOS devices under xdut.xcore" in capsys.readouterr().err
+
+
 def test_flatten_fails_on_missing_instance_or_file(tmp_path):
     with pytest.raises(NetlistError):
         devices(str(NETLIST), "xmissing")
@@ -87,11 +109,7 @@ def test_startup_count():
 
 
 def test_raw_file_from_ngspice(tmp_path):
-    deck = tmp_path / "rc.sp"
-    deck.write_text("RC charge\nV1 in 0 PWL(0 0 1p 1)\nR1 in out 1k\nC1 out 0 1p\n"
-                    ".control\nset filetype=binary\ntran 1p 5n 0 1p\nwrite rc.raw\n.endc\n.end\n")
-    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
-    result = read_raw(str(tmp_path / "rc.raw"))
+    result = read_raw(str(rc_raw(tmp_path)))
     out = result["v(out)"] if "v(out)" in result else result["out"]
     assert np.interp(1e-9, result["time"], out) == pytest.approx(1 - np.exp(-1), abs=0.01)
 
