@@ -4,7 +4,7 @@
 
 * Input cascode mirror
 * The resistor drop lifts the cascode gate, so the L = 1 device's drain sits near 0.3 V and the
-* DAC sinks copy it at 1 uA per um. Fingers of 1.67 um, near the DAC's 1.6 um.
+* DAC sinks copy it at 1 uA per um. Fingers of 1.67 um, near the DAC's 1.8 um.
 XRlift iref vbn vss sky130_fd_pr__res_high_po W=0.35 L=14
 XMin_cascode vbn iref in_foot vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
 XMin in_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931

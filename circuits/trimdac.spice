@@ -3,30 +3,32 @@
 .subckt trimdac voutp voutn trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vdd vss
 
 * Sinks at vbn
-* L = 1 um and 1.6 um fingers, so each bit is a whole number of 1.6 uA units and
-* the full scale is 100.8 uA. That gives an LSB of 0.84 mV differential at
-* typical with the followers' 3.8 mS, and 22 mV of range each way at ff, -40 C.
+* L = 1 um and 1.8 um fingers, so each bit is a whole number of 1.8 uA units and
+* the full scale is 113.4 uA. That gives an LSB of 0.93 mV differential at
+* typical and at least 24.4 mV of range each way, the least at ss, -40 C. With
+* 1.6 um units the range there was 20.6 mV, under the 22 mV that leaves 10% for
+* follower gm.
 * The kit scales its corner shift of threshold with total width, so at ss and
 * ff the LSB and MSB move by a few percent against each other (about 0.15 LSB
 * of DNL).
-XMsink0 foot0 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMsink1 foot1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-XMsink2 foot2 vbn vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=1 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34
-XMsink3 foot3 vbn vss vss sky130_fd_pr__nfet_01v8 W=12.8 L=1 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9
-XMsink4 foot4 vbn vss vss sky130_fd_pr__nfet_01v8 W=25.6 L=1 nf=16 ad=3.712 as=4.176 pd=30.24 ps=34.02
-XMsink5 foot5 vbn vss vss sky130_fd_pr__nfet_01v8 W=51.2 L=1 nf=32 ad=7.424 as=7.888 pd=60.48 ps=64.26
+XMsink0 foot0 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMsink1 foot1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.6 L=1 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
+XMsink2 foot2 vbn vss vss sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+XMsink3 foot3 vbn vss vss sky130_fd_pr__nfet_01v8 W=14.4 L=1 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9
+XMsink4 foot4 vbn vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=1 nf=16 ad=4.176 as=4.698 pd=33.44 ps=37.62
+XMsink5 foot5 vbn vss vss sky130_fd_pr__nfet_01v8 W=57.6 L=1 nf=32 ad=8.352 as=8.874 pd=66.88 ps=71.06
 
 * Cascodes at vbnc, same current density as the bias cascode, so each
 * sink drain sits at the bias diode's drain voltage.
-XMcascode0 steer0 vbnc foot0 vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMcascode1 steer1 vbnc foot1 vss sky130_fd_pr__nfet_01v8 W=3.2 L=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-XMcascode2 steer2 vbnc foot2 vss sky130_fd_pr__nfet_01v8 W=6.4 L=0.5 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34
-XMcascode3 steer3 vbnc foot3 vss sky130_fd_pr__nfet_01v8 W=12.8 L=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9
-XMcascode4 steer4 vbnc foot4 vss sky130_fd_pr__nfet_01v8 W=25.6 L=0.5 nf=16 ad=3.712 as=4.176 pd=30.24 ps=34.02
-XMcascode5 steer5 vbnc foot5 vss sky130_fd_pr__nfet_01v8 W=51.2 L=0.5 nf=32 ad=7.424 as=7.888 pd=60.48 ps=64.26
+XMcascode0 steer0 vbnc foot0 vss sky130_fd_pr__nfet_01v8 W=1.8 L=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMcascode1 steer1 vbnc foot1 vss sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
+XMcascode2 steer2 vbnc foot2 vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.5 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+XMcascode3 steer3 vbnc foot3 vss sky130_fd_pr__nfet_01v8 W=14.4 L=0.5 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9
+XMcascode4 steer4 vbnc foot4 vss sky130_fd_pr__nfet_01v8 W=28.8 L=0.5 nf=16 ad=4.176 as=4.698 pd=33.44 ps=37.62
+XMcascode5 steer5 vbnc foot5 vss sky130_fd_pr__nfet_01v8 W=57.6 L=0.5 nf=32 ad=8.352 as=8.874 pd=66.88 ps=71.06
 
 * Steering pairs
-* About 0.1 um per uA, with the gate at vdd, drops at most 40 mV at 0.65 V out,
+* About 0.14 um per uA, with the gate at vdd, drops at most 40 mV at 0.65 V out,
 * while the cascode still has 0.3 V across it.
 XMsteerp0 voutp trim0 steer0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsteern0 voutn complement0 steer0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

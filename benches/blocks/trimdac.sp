@@ -7,12 +7,12 @@ Vdd vdd 0 {vdd}
 Vbench bench 0 {vdd}
 
 * Bias
-* The resistor lifts vbnc above vbn so that the diode's drain sits at 0.24 to
-* 0.32 V over the corners. Fingers of 2.5 um as in the DAC's sinks.
-Ireference bench vbnc 10u
+* The resistor lifts vbnc above vbn so that the diode's drain sits near the
+* sinks' drains. Fingers of 1.8 um at 1 uA per um, as in the DAC's sinks.
+Ireference bench vbnc 9u
 XRbias vbnc vbn 0 sky130_fd_pr__res_high_po w=0.35 l=33
-XMbias_cascode vbn vbnc bias_foot 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
-XMbias_diode bias_foot vbn 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+XMbias_cascode vbn vbnc bias_foot 0 sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=5 ad=1.566 as=1.566 pd=12.54 ps=12.54
+XMbias_diode bias_foot vbn 0 0 sky130_fd_pr__nfet_01v8 W=9 L=1 nf=5 ad=1.566 as=1.566 pd=12.54 ps=12.54
 
 * Outputs held by sources, with ammeters per side
 Vhold hold 0 1.0

@@ -114,6 +114,63 @@ Attempt 3 met the row, with 2 or 3 cycles at the five corners. Its faults and fi
 
 The block bench (`benches/blocks/bias.sp`) gives vrst of 0.438 to 0.461 V over the five corners and both crossings, recovery after the plates reconnect within 10.5 ns of the 11.5 ns track phase, follower current 417 to 436 uA, DAC current 99.5 to 101.1 uA and at most 97.4 uA in all, against 100 uA. Supply ramps of 1 ns, 5 ns and 1 us reach the same steady state. vrst rests on a W = 2 replica nfet, so mismatch adds a few mV of spread that the corner runs do not show, and the 0.18 pF gate capacitor couples supply noise above about 40 MHz into vrst as common mode.
 
+### Stability
+
+Both loops of the block have a bench of their own, `benches/stability.sp`. It holds the clock, low in a first run and high in a second, so that each loop sits in its steady state. A running clock reconnects the right plates to vrst every 25 ns and moves vrst by millivolts, which would bury a step response of a fraction of a millivolt. The two runs give vrst both of its loads, 5 pF alone in hold and the two right plates through S2 in track. In each run a bench current source draws 1 uA from vrst (5% of the follower's 20 uA) from 100 ns to 200 ns, and another puts 0.2 uA (5% of the gate source's 4 uA) into the servo's output, xdut.xbias.gate, from 300 ns to 400 ns. Every edge takes 0.2 ns. The deck writes the 100 ns after each edge to its own file, and `musth/stability.py` measures each record.
+
+The measurement takes the settled value as the time-weighted mean of the last quarter of the record. The initial excursion is on the side where the response first reaches half of its largest deviation from that value, and the excursion past is the largest deviation on the other side from then on. The figure is 100 times past over initial. An excursion within the spread of the last quarter counts as settled, and a record whose last quarter spreads by more than 5% of the initial excursion is refused as not settled. The same rule serves the gate step, which moves from one level to another, and the load step, which dips and returns close to where it started.
+
+The run `signoff sim signoff/musth.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` gives these figures, the worst of the rising and falling edge in each case.
+
+| Corner | vrst, clock held in hold (%) | vrst, clock held in track (%) | Servo (%) | vrst before the steps (V) |
+|---|---|---|---|---|
+| tt | 3.40 | 9.15 | 0 | 0.4501 |
+| ss_cold | 0.84 | 0.99 | 0 | 0.4598 |
+| ss_hot | 2.30 | 7.27 | 0 | 0.4563 |
+| ff_cold | 4.91 | 11.32 | 0.24 | 0.4466 |
+| ff_hot | 4.14 | 10.40 | 0 | 0.4396 |
+
+The row asks for at most 20%, and the worst is 11.32% at ff_cold in track, so the loops were left as they are. In hold, where a hand estimate gave about 40 degrees of phase margin, the load step comes back past its settled value by at most 4.9%. It rings most in track, where the right plates hang on vrst through S2, and least at ss_cold. The servo settles without overshoot, 5 to 9 mV after its 0.2 uA step, except for a 0.24% bump at ff_cold in track. The load step dips vrst by 0.22 to 0.32 mV, so the figure rests on tens of microvolts. The same deck run by hand at ff_cold with the load step at 0.5 uA and at 2 uA gave 11.26% and 11.50%, and with 1 ns edges 11.34%. With reltol = 1e-6 in place of 1e-4 no point of the records moved by more than 0.04 uV. The response is linear and resolved.
+
+In hold the operating point leaves the right plates near 0 V instead of vrst minus the held input. S2 is off then, so this does not load vrst. At ff_hot vrst sits at 0.4396 V with the clock held, 0.4 mV under the 0.44 V that the block aims for. That is the block's level before this bench, and no change here moved it.
+
+## Trim DAC
+
+The DAC sinks current from both follower outputs through six binary-weighted cascoded sinks at vbn and vbnc. Each bit steers its current to voutp when set and to voutn when clear, so a higher code lowers voutp minus voutn. The sinks copy the bias block's input mirror at 1 uA per um of width, with L = 1 um, in fingers of one unit each.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| the trim range at ss_cold was 20.56 mV, under the 22 mV that leaves 10% for a rise of follower gm (`signoff sim signoff/musth.toml trimrange --corner ss_cold`) | the range is the DAC current over the followers' gm, and gm is highest against the DAC at ss, -40 C. The down range covers 31 units from mid code and the up range 32, so the down range is the smaller. | units of 1.8 um and 1.8 uA in place of 1.6, a full scale of 113.4 uA in place of 100.8 uA |
+
+The range grows faster than the current, by 19% at ss_cold for 12.5% more current, since the followers' gm falls as the DAC takes more of their current. Units of 1.9 um gave 26.4 mV at ss_cold but raised the noise at ff, 85 C to 195.9 uV and the LSB to 0.99 mV, so we kept 1.8 um. The range of each corner, from `signoff sim signoff/musth.toml trimrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` before and after the change:
+
+| Corner | 1.6 uA units (mV) | 1.8 uA units (mV) |
+|---|---|---|
+| tt | 24.98 | 28.83 |
+| ss_cold | 20.56 | 24.39 |
+| ss_hot | 27.04 | 30.94 |
+| ff_cold | 21.63 | 25.33 |
+| ff_hot | 28.80 | 32.67 |
+
+The row trim_range_mismatch takes ten mismatch samples at ss_cold, where the range is smallest. `signoff sim signoff/musth.toml trimrange --corner ss_cold --samples 10` gives 23.52 to 25.30 mV, against at least 20 mV.
+
+The DAC takes its current from the followers, so the supply current does not change, and the bias block sees 12.6 um more gate width on each of vbn and vbnc. At mid code each follower now keeps about 373 uA of its 430 uA. The other figures, before and after the change:
+
+| Figure | 1.6 uA units | 1.8 uA units | Run |
+|---|---|---|---|
+| LSB at typical, differential output per code | 0.81 mV | 0.93 mV | trimrange, tt |
+| offset after trim, three samples at typical | 0.23 to 0.43 mV | 0.28 to 0.53 mV | `signoff sim signoff/musth.toml trim --corner tt --samples 3` |
+| offset after trim, ten samples at ss_cold, tt and ff_hot | | 0.08 to 0.62 mV | `signoff sim signoff/musth.toml trim` |
+| current-source margin at ss_cold | 132.91 mV | 132.84 mV | `signoff sim signoff/musth.toml hold --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+| held gain at ss_cold | 0.9293 | 0.9292 | the same hold run, 0.911 to 0.929 over the five corners after |
+| power at typical | 1.862 mW | 1.862 mW | `signoff sim signoff/musth.toml sfdr --corner tt` |
+| noise at ff, 85 C | 193.1 uV | 195.0 uV | `signoff sim signoff/musth.toml noise --corner ff_cold`, of which the DAC 70.7 and 75.0 uV |
+| largest device voltage at ff_cold | 1.9483 V | 1.9488 V | `signoff sim signoff/musth.toml stress --corner ff_cold`, in the clock generator during start-up |
+| start-up | | 3 cycles at every corner | stress, five corners |
+| DAC current and bias block current at typical | | 114.3 uA and 95.3 to 95.7 uA | `ngspice -b bias.sp` in benches/blocks |
+
+The noise row keeps 5 uV of its 200 uV, the least margin among the rows that this change moves. The steering pairs were not resized. At 0.14 um per uA they drop at most 30 mV at 0.65 V out, from the block bench run by hand at code 63 with the ss section at -40 C and 1.7 V. At typical `benches/blocks/trimdac.sp` gives 113.5 uA in all, with every sink within 0.054% of its current at 1.0 V from 0.65 to 1.6 V out.
+
 ## Crossings
 
 The stress bench was run once at the two crossings that the ranges allow, with `signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9` and `--corner ff_hot --at vdd=1.7`. At ff, 85 C, 1.7 V the worst device sees 1.743 V. At ss, -40 C, 1.9 V the clock generator's hold-side latch pfet (xmholdpb) and the trke_late inverter reach 1.952 V, 2 mV over the limit, because the slow process leaves the small nodes longer between the two devices' transitions. This case is listed in signoff/pending. The trk lead after trke is within 3 ps of its 0.4 ns limit at ss, -40 C, so the fix has to keep the trke_late delay.
