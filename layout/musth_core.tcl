@@ -1,0 +1,568 @@
+# MUSTH core layout from the kit's device generators
+
+# Coordinates are microns. The mirror axis of the core is y = 0. The cell musth_half holds the
+# p side above the axis, and the top cell places it a second time upside down for the n side.
+
+# Magic carries on after an error in a script and exits with 0, so the script runs itself
+# under catch and exits with 1 on an error.
+if {![info exists inner]} {
+    set inner 1
+    if {[catch {source [info script]}]} {
+        puts stderr $::errorInfo
+        exit 1
+    }
+}
+
+file mkdir build
+cd build
+# Magic would read cells left by an earlier run instead of starting empty.
+foreach f [glob -nocomplain musth_core.gds musth_core.mag musth_half.mag sky130_fd_pr__*.mag] {
+    file delete $f
+}
+cellname rename (UNNAMED) musth_half
+drc off
+
+# Drawing
+
+proc um {v} {
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Metal levels 0 to 4 are li, m1, m2, m3, m4; contact k joins level k to level k + 1.
+set metal {li m1 m2 m3 m4}
+set contact {mcon via1 via2 via3}
+set cutsize {0.17 0.26 0.28 0.32}
+
+# A metal3 pad between via2 and via3 is 0.5 um a side for its minimum area.
+proc stack {x y lo hi} {
+    for {set k $lo} {$k < $hi} {incr k} {
+        set pad [expr {[lindex $::cutsize $k] + 0.12}]
+        if {$k > 0} {square [lindex $::metal $k] $x $y $pad}
+        square [lindex $::metal [expr {$k + 1}]] $x $y $pad
+    }
+    if {$lo <= 2 && $hi >= 4} {square m3 $x $y 0.5}
+    for {set k $lo} {$k < $hi} {incr k} {
+        square [lindex $::contact $k] $x $y [lindex $::cutsize $k]
+    }
+}
+
+# via1 on a 0.23 um source or drain stripe: the metal1 pad runs along the stripe
+proc stripe_via {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    square via1 $x $y 0.26
+}
+
+proc label_on {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# Devices
+
+# A generated device is centred on x y; its geometry goes into ::dev(name).
+proc place {name device x y params} {
+    select clear
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    set b [box values]
+    set dx [expr {round($x * 200) - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {round($y * 200) - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    if {$dx != 0} {move e ${dx}i}
+    if {$dy != 0} {move n ${dy}i}
+    select clear
+}
+
+# The generator's finger pitch is l + 0.29, or 0.48 with several fingers under 0.185 long. Gate
+# contacts alternate between top and bottom when l is under 0.26.
+proc mos {name kind x y w l nf} {
+    place $name sky130_fd_pr__$kind $x $y [list w $w l $l nf $nf]
+    set pitch [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+    set p [string match pfet* $kind]
+    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+        rx [expr {($nf * $pitch + 0.29) / 2.0 + 0.51}] \
+        gin [expr {$p ? 0.205 : 0.16}] ring [expr {$p ? 0.83 : 0.785}] \
+        outer [expr {$w / 2.0 + ($p ? 1.095 : 0.87)}] \
+        padhalf [expr {max(0.145, $l / 2.0 - 0.02)}] \
+        split [expr {$nf > 1 && $l < 0.26}]]
+}
+
+proc geo {name key} {
+    return [dict get $::dev($name) $key]
+}
+
+# x of the source and drain stripes: even 0, 2, ... or odd 1, 3, ...
+proc stripes {name parity} {
+    set x [geo $name x]; set nf [geo $name nf]; set pitch [geo $name pitch]
+    set xs {}
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        lappend xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
+    }
+    return $xs
+}
+
+# metal2 bar over the stripes of one parity at height y, reaching x0 and x1 as well
+proc sdbar {name parity y args} {
+    set xs [stripes $name $parity]
+    foreach x $xs {stripe_via $x $y}
+    set all [concat $xs $args]
+    rect m2 [expr {[tcl::mathfunc::min {*}$all] - 0.13}] [expr {$y - 0.19}] \
+        [expr {[tcl::mathfunc::max {*}$all] + 0.13}] [expr {$y + 0.19}]
+}
+
+# metal1 strip over the gate contacts on side 1 (top) or -1 (bottom), reaching x0 and x1 as well;
+# returns the height for a via stack whose pad lies flush with the strip's inner edge
+proc gatestrip {name side args} {
+    set x [geo $name x]; set nf [geo $name nf]; set pitch [geo $name pitch]
+    set ph [geo $name padhalf]
+    set inner [expr {[geo $name y] + $side * ([geo $name w] / 2.0 + [geo $name gin])}]
+    set outer [expr {$inner + $side * 0.23}]
+    set xs [list [expr {$x - ($nf - 1) / 2.0 * $pitch - $ph}] [expr {$x + ($nf - 1) / 2.0 * $pitch + $ph}]]
+    set all [concat $xs $args]
+    rect m1 [tcl::mathfunc::min {*}$all] $inner [tcl::mathfunc::max {*}$all] $outer
+    return [expr {$inner + $side * 0.19}]
+}
+
+# With alternating gate contacts, both strips are joined by metal1 just inside the right side
+# of the guard ring.
+proc gatejoin {name} {
+    set xl [expr {[lindex [stripes $name [expr {[geo $name nf] % 2}]] end] + 0.29}]
+    set h [expr {[geo $name w] / 2.0 + [geo $name gin] + 0.23}]
+    gatestrip $name 1 [expr {$xl + 0.23}]
+    gatestrip $name -1 [expr {$xl + 0.23}]
+    rect m1 $xl [expr {[geo $name y] - $h}] [expr {$xl + 0.23}] [expr {[geo $name y] + $h}]
+}
+
+proc ringy {name side} {
+    return [expr {[geo $name y] + $side * ([geo $name w] / 2.0 + [geo $name ring])}]
+}
+
+proc mim {name x y a} {
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $a l $a]
+}
+
+# Bootstrap: devices and capacitors in one band, net tracks on metal2 below it
+
+set band 21.0
+array set track {
+    vss {4.5 0.8} in {6.0 1.0} out {8.5 1.8} trk {10.3 0.4} hld {11.1 0.4} vdd {11.9 0.4}
+    trkb {12.7 0.4} n1 {13.5 0.4} n2 {14.3 0.4} release {15.1 0.4} mid {15.9 0.4}
+    p {16.7 0.4} gate {17.5 0.4} top {18.3 0.4} bottom {19.1 0.4}
+}
+
+proc tracky {net} {
+    return [lindex $::track($net) 0]
+}
+
+# A metal3 stub from a terminal down to its net's track; vss stubs go on to the axis line.
+proc stub {net x ytop} {
+    set y [tracky $net]
+    set ybottom [expr {$net eq "vss" ? 0.3 : $y}]
+    rect m3 [expr {$x - 0.2}] $ybottom [expr {$x + 0.2}] $ytop
+    stack $x $y 2 3
+    lappend ::reach($net) $x
+}
+
+# A metal4 stub from a capacitor's top plate down to its net's track
+proc stub4 {net x ytop} {
+    set y [tracky $net]
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.22}] [expr {$x + 0.3}] $ytop
+    stack $x $y 2 4
+    lappend ::reach($net) $x
+}
+
+set cursor 0
+set gap 0.6
+
+# One bootstrap device with its terminals d g s b. The even stripes (s) go out on the left, the
+# odd stripes (d) on the right, the gate from the bottom strip, and the guard ring from its bottom side.
+proc boot_mos {name kind w l nf d g s b} {
+    set rx [expr {($nf * (($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29) + 0.29) / 2.0 + 0.51}]
+    set x [expr {$::cursor + $rx + 0.7}]
+    set outer [expr {$w / 2.0 + ([string match pfet* $kind] ? 1.095 : 0.87)}]
+    set y [expr {$::band + $outer}]
+    mos $name $kind $x $y $w $l $nf
+    set xs [expr {$x - $rx - 0.5}]
+    set xd [expr {$x + $rx + 0.7}]
+    set xb [expr {$x + $rx - 0.085}]
+    if {$nf == 1} {
+        set ys $y
+        set yd $y
+    } else {
+        set ys [expr {$y + $w / 2.0 - 0.35}]
+        set yd [expr {$y - $w / 2.0 + 0.35}]
+    }
+    sdbar $name 0 $ys $xs
+    sdbar $name 1 $yd $xd
+    stack $xs $ys 2 3
+    stack $xd $yd 2 3
+    stub $s $xs $ys
+    stub $d $xd $yd
+    if {[geo $name split]} {gatejoin $name}
+    set yg [gatestrip $name -1]
+    stack $x $yg 1 3
+    if {$nf == 1} {
+        # the unused top contact alone is under metal1's minimum area
+        set inner [expr {$y + $w / 2.0 + [geo $name gin]}]
+        rect m1 [expr {$x - 0.145}] $inner [expr {$x + 0.145}] [expr {$inner + 0.38}]
+    }
+    stub $g $x $yg
+    set yr [ringy $name -1]
+    stack $xb $yr 0 3
+    stub $b $xb $yr
+    set ::cursor [expr {$x + $rx + 0.9 + $::gap}]
+}
+
+# One bootstrap MIM: top plate (c0) on metal4 at its left, bottom plate (c1) on metal3 at its right.
+proc boot_mim {name a top bottom} {
+    set x [expr {$::cursor + $a / 2.0 + 0.93 + 1.15}]
+    set y [expr {$::band + $a / 2.0 + 0.2}]
+    mim $name $x $y $a
+    stub4 $top [expr {$x - $a / 2.0 - 0.235}] [expr {$y - $a / 2.0 + 0.5}]
+    stub $bottom [expr {$x + $a / 2.0 + 0.73}] [expr {$y - $a / 2.0}]
+    set ::cursor [expr {$x + $a / 2.0 + 0.93 + $::gap}]
+}
+
+# M1, M2 and M3 share a p-well in a deep n-well whose ring and p-well are on vdd.
+proc boot_deep_well {devices} {
+    set ::cursor [expr {$::cursor + 4.6}]
+    set left $::cursor
+    set ::cursor [expr {$::cursor + 1.6}]
+    foreach d $devices {boot_mos {*}$d}
+    set right [expr {$::cursor - $::gap + 1.6}]
+    set bottom [expr {$::band - 1.6}]
+    set topy 0
+    foreach d $devices {
+        set topy [expr {max($topy, $::band + 2 * [geo [lindex $d 0] outer])}]
+    }
+    box [um $left] [um $bottom] [um $right] [um [expr {$topy + 1.6}]]
+    sky130::deep_nwell_draw
+    set x [expr {$left + 0.8}]
+    set y [expr {$bottom - 0.03}]
+    stack $x $y 0 3
+    stub vdd $x $y
+    set ::cursor [expr {$right + 4.6}]
+}
+
+# The bootstrapped switch as in circuits/bootswitch.spice, named by its side. Each line is one
+# device and its nets, so a capacitor is added or removed with one line.
+proc bootstrap {side} {
+    set ::cursor 5.5
+    array unset ::reach
+    boot_mim ${side}Ctrkb 4.5 trkb vss
+    boot_mim ${side}Crelease 3.2 release vss
+    boot_mim ${side}Cp 2.7 p vss
+    boot_mim ${side}C1 5 n1 trk
+    boot_mim ${side}C2 5 n2 hld
+    boot_mos ${side}Minvp pfet_01v8 3 0.15 1 trkb trk vdd vdd
+    boot_mos ${side}Minvn nfet_01v8 1.5 0.15 1 trkb trk vss vss
+    boot_mos ${side}Mreleasep pfet_01v8 2 0.15 1 release trk vdd vdd
+    boot_mos ${side}Mreleasen nfet_01v8 0.42 0.5 1 release trk vss vss
+    boot_mos ${side}M10 nfet_01v8 2 0.15 1 mid trkb vss vss
+    boot_mos ${side}M6 pfet_01v8 1 0.15 1 p trk vdd vdd
+    boot_deep_well [list \
+        [list ${side}M1 nfet_01v8 1 0.15 1 vdd n2 n1 vdd] \
+        [list ${side}M2 nfet_01v8 1 0.15 1 vdd n1 n2 vdd] \
+        [list ${side}M3 nfet_01v8 2 0.15 1 vdd n2 top vdd]]
+    boot_mim ${side}Cboot 14 top bottom
+    boot_mos ${side}M12 nfet_01v8 6 0.15 2 bottom release vss vss
+    boot_mos ${side}M5 nfet_01v8 1 0.15 1 p trk bottom vss
+    boot_mos ${side}M9 nfet_01v8 1 0.15 1 p gate bottom vss
+    boot_mos ${side}M4 pfet_01v8 1 0.15 1 p gate top top
+    boot_mos ${side}M8 pfet_01v8 6 0.15 1 gate p top top
+    boot_mos ${side}M7 nfet_01v8 2 0.15 1 gate vdd mid vss
+    boot_mos ${side}M11 nfet_01v8 4 0.15 1 in gate bottom vss
+    boot_mos ${side}S1 nfet_01v8 5 0.15 4 out gate in vss
+}
+
+# Tracks span their stubs and the points given in ::reach beyond them.
+proc tracks {} {
+    foreach net [array names ::reach] {
+        lassign $::track($net) y w
+        set xs $::reach($net)
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - $w / 2.0}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + $w / 2.0}]
+    }
+}
+
+# Floor plan along x
+
+set left_columns {trk 1.0 hld 2.0 vdd 3.0 vss 4.2}
+set ring_pitch 16.0
+
+# The bootstrap's width sets where the rest goes, so draw it first.
+load musth_half
+bootstrap ""
+set boot_end $cursor
+set s3_x [expr {$boot_end + 5.0}]
+set row_x [expr {$s3_x + 11.5}]
+set row_end [expr {$row_x + 9 * $ring_pitch + 7.055}]
+set s2_x [expr {$row_end + 3.7}]
+set follower_x [expr {$s2_x + 4.0}]
+set cout_x [expr {$follower_x + 44.5}]
+set right_columns [list vss [expr {$follower_x + 55.5}] trke [expr {$follower_x + 57.0}] \
+    vrst [expr {$follower_x + 58.0}] vbp [expr {$follower_x + 59.0}]]
+set right_edge [expr {$follower_x + 59.5}]
+set bus_low 7.6
+set bus_high 9.4
+array set rail {vdd {36.5 38.5} vss {39.5 41.5}}
+array set line {trke 30.0 vrst 30.8 vbp 31.6}
+
+# Bootstrap tracks and their ways out: vinp at the left edge, the left columns, the leftp bus
+# and the S3 gate.
+set s3_gate_x [expr {$s3_x + 2.88}]
+lappend reach(in) 0.25
+foreach {net x} $left_columns {lappend reach($net) $x}
+lappend reach(out) [expr {$row_x - 6.8}]
+lappend reach(hld) $s3_gate_x
+tracks
+
+# S3 gate: the hld track drops to the top gate strip of S3, which the top cell draws.
+set s3_gate_y [expr {2.5 + 0.16 + 0.19}]
+rect m3 [expr {$s3_gate_x - 0.2}] $s3_gate_y [expr {$s3_gate_x + 0.2}] [tracky hld]
+stack $s3_gate_x [tracky hld] 2 3
+stack $s3_gate_x $s3_gate_y 1 3
+
+# Plate buses: leftp on metal3 with rightp on metal4 over it
+set bus_start [expr {$row_x - 8.0}]
+rect m3 $bus_start $bus_low $row_end $bus_high
+rect m2 $bus_start $bus_low [expr {$bus_start + 1.6}] $bus_high
+box [um [expr {$bus_start + 0.2}]] [um [expr {$bus_low + 0.2}]] [um [expr {$bus_start + 1.4}]] [um [expr {$bus_high - 0.2}]]
+paint via2
+rect m4 [expr {$row_x - 7.5}] $bus_low [expr {$follower_x - 0.3}] $bus_high
+
+# Reset switch S2: drain fingers on rightp under the bus, source on vrst, gate on trke
+set w 6.5
+mos S2 nfet_01v8 $s2_x 8.5 $w 0.15 4
+sdbar S2 1 8.5
+foreach x [stripes S2 1] {stack $x 8.5 2 4}
+set vrst_x [expr {$s2_x - [geo S2 rx] - 0.5}]
+sdbar S2 0 [expr {8.5 + $w / 2.0 - 0.35}] $vrst_x
+stack $vrst_x [expr {8.5 + $w / 2.0 - 0.35}] 2 3
+rect m3 [expr {$vrst_x - 0.2}] [expr {8.5 + $w / 2.0 - 0.35}] [expr {$vrst_x + 0.2}] $line(vrst)
+stack $vrst_x $line(vrst) 2 3
+gatejoin S2
+set yg [gatestrip S2 1]
+stack $s2_x $yg 1 3
+rect m3 [expr {$s2_x - 0.2}] $yg [expr {$s2_x + 0.2}] $line(trke)
+stack $s2_x $line(trke) 2 3
+set xb [expr {$s2_x + [geo S2 rx] - 0.085}]
+stack $xb [ringy S2 -1] 0 3
+rect m3 [expr {$xb - 0.2}] 0.3 [expr {$xb + 0.2}] [ringy S2 -1]
+
+# Follower Mf next to the axis: drain fingers on vss, source fingers and n-well on the output,
+# gate from the rightp bus
+set mf_x [expr {$follower_x + 10.315}]
+set mf_y 8.5
+mos Mf pfet_01v8_lvt $mf_x $mf_y 10 0.5 24
+set gate_x [expr {$follower_x - 0.6}]
+set yg [gatestrip Mf -1 [expr {$gate_x - 0.2}]]
+stack $gate_x $yg 1 4
+rect m4 [expr {$gate_x - 0.3}] [expr {$yg - 0.22}] [expr {$gate_x + 0.3}] $bus_high
+set yvss [expr {$mf_y - 5 + 0.35}]
+sdbar Mf 0 $yvss
+foreach x [stripes Mf 0] {
+    stack $x $yvss 2 3
+    rect m3 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] $yvss
+}
+set mf_out [expr {$mf_y + 5 - 0.35}]
+sdbar Mf 1 $mf_out
+set yr [ringy Mf 1]
+set i 0
+foreach x [stripes Mf 1] {
+    stack $x $mf_out 2 3
+    if {[incr i] % 2} {
+        stack $x $yr 0 2
+        rect m2 [expr {$x - 0.2}] $mf_out [expr {$x + 0.2}] $yr
+    }
+}
+
+# Current source Ms further out: drain fingers on the output, source fingers and n-well on vdd
+set ms_x [expr {$follower_x + 16.635}]
+set ms_y 22.5
+set w 10.75
+mos Ms pfet_01v8 $ms_x $ms_y $w 0.5 40
+set tap_x [expr {$follower_x + 33.9}]
+set ms_out [expr {$ms_y - $w / 2.0 + 0.35}]
+sdbar Ms 1 $ms_out $tap_x
+foreach x [stripes Mf 1] {
+    stack $x $ms_out 2 3
+    rect m3 [expr {$x - 0.2}] $mf_out [expr {$x + 0.2}] $ms_out
+}
+set ms_vdd [expr {$ms_y + $w / 2.0 - 0.35}]
+sdbar Ms 0 $ms_vdd
+set yrail [expr {([lindex $rail(vdd) 0] + [lindex $rail(vdd) 1]) / 2.0}]
+foreach x [stripes Ms 0] {
+    stack $x $ms_vdd 2 3
+    rect m3 [expr {$x - 0.2}] $ms_vdd [expr {$x + 0.2}] $yrail
+    stack $x $yrail 2 3
+}
+set yr [ringy Ms 1]
+set i 0
+foreach x [stripes Ms 1] {
+    if {[incr i] % 4 == 2} {
+        stack $x $yr 0 3
+        rect m3 [expr {$x - 0.2}] $yr [expr {$x + 0.2}] $yrail
+        stack $x $yrail 2 3
+    }
+}
+set yg [gatestrip Ms 1 [expr {$tap_x + 0.2}]]
+stack $tap_x $yg 1 3
+rect m3 [expr {$tap_x - 0.2}] $yg [expr {$tap_x + 0.2}] $line(vbp)
+stack $tap_x $line(vbp) 2 3
+
+# Output capacitor: top plate on the output, bottom plate down to the vss line on the axis
+set a 15.8
+mim Cout $cout_x 11.0 $a
+stack $tap_x $ms_out 2 4
+rect m4 [expr {$tap_x - 0.3}] [expr {$ms_out - 0.275}] [expr {$cout_x - $a / 2.0}] [expr {$ms_out + 0.275}]
+rect m3 [expr {$cout_x - $a / 2.0 - 0.93}] 0.3 [expr {$cout_x + $a / 2.0 + 0.93}] [expr {11.0 - $a / 2.0}]
+
+# Clock and bias lines to the right columns, supply rails along the outer edge
+foreach {net x0} [list trke $s2_x vrst $vrst_x vbp $tap_x] {
+    set y $line($net)
+    rect m2 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {[dict get $right_columns $net] + 0.3}] [expr {$y + 0.2}]
+}
+foreach net {vdd vss} {
+    rect m2 0.25 [lindex $rail($net) 0] $right_edge [lindex $rail($net) 1]
+}
+
+# Top cell: both halves, the capacitor row, S3, the axis lines, the edge columns and the labels
+
+load musth_half
+box 0 0 0 0
+select top cell
+lassign [box values] hx1 hy1 hx2 hy2
+load musth_core
+select clear
+box 0 0 0 0
+getcell musth_half
+move e ${hx1}i
+move n ${hy1}i
+select clear
+box 0 -400um 0 -400um
+getcell musth_half
+upsidedown
+move e ${hx1}i
+move n [expr {-$hy2 + 80000}]i
+select clear
+
+# Left-plate short S3 on the axis: drain fingers up to leftp, source fingers down to leftn, each
+# half's hld track on one gate strip, guard ring on the vss line
+mos S3 nfet_01v8 $s3_x 0 5 0.15 12
+sdbar S3 1 2.15
+sdbar S3 0 -2.15
+foreach i {0 2 4} {
+    set x [lindex [stripes S3 1] $i]
+    stack $x 2.15 2 3
+    rect m3 [expr {$x - 0.2}] 2.15 [expr {$x + 0.2}] 8.5
+    stack $x 8.5 2 3
+}
+foreach i {1 3 5} {
+    set x [lindex [stripes S3 0] $i]
+    stack $x -2.15 2 3
+    rect m3 [expr {$x - 0.2}] -8.5 [expr {$x + 0.2}] -2.15
+    stack $x -8.5 2 3
+}
+gatestrip S3 1 [expr {$s3_gate_x + 0.2}]
+gatestrip S3 -1 [expr {$s3_gate_x + 0.2}]
+foreach side {-1 1} {
+    stack [expr {$s3_x + $side * ([geo S3 rx] - 0.085)}] 0 0 3
+}
+
+# Hold capacitor row: dummy, A B B A B A A B, dummy. A units (p side) take both plates up to
+# the p buses, B units down to the n buses; the dummies have both plates on vss.
+set a 12.25
+set k 0
+foreach unit {D A B B A B A A B D} {
+    set x [expr {$row_x + $k * $ring_pitch}]
+    mim C$k$unit $x 0 $a
+    switch $unit {
+        A {set side 1}
+        B {set side -1}
+        D {
+            rect m4 [expr {$x + 5.0}] -1.0 [expr {$x + 6.7}] 1.0
+            set side 0
+        }
+    }
+    if {$side != 0} {
+        rect m3 [expr {$x - 7.055}] [expr {$side * 6.2}] [expr {$x + 7.055}] [expr {$side * ($bus_low + 0.2)}]
+        rect m4 [expr {$x - 6.3}] [expr {$side * 5.6}] [expr {$x + 4.9}] [expr {$side * ($bus_low + 0.2)}]
+    }
+    incr k
+}
+
+# vss line along the axis, from the left vss column through S3 to the first dummy, and from the
+# last dummy past the followers to the right vss column
+rect m3 [expr {[dict get $left_columns vss] - 0.3}] -0.6 [expr {$row_x - 7.0}] 0.6
+rect m3 [expr {$row_end - 0.1}] -0.6 [expr {[dict get $right_columns vss] + 0.4}] 0.6
+
+# Edge columns: clocks and bias join the two halves' lines, the supply columns join the rails
+foreach {net x} $left_columns {
+    if {$net in {vdd vss}} {
+        set y [lindex $rail($net) 1]
+        set w 0.8
+        foreach s {-1 1} {stack $x [expr {$s * ($y - 1.0)}] 2 3}
+    } else {
+        set y [tracky $net]
+        set w 0.6
+    }
+    rect m3 [expr {$x - $w / 2.0}] [expr {-$y}] [expr {$x + $w / 2.0}] $y
+    foreach s {-1 1} {stack $x [expr {$s * [tracky $net]}] 2 3}
+}
+foreach {net x} $right_columns {
+    if {$net eq "vss"} {
+        set y [lindex $rail($net) 1]
+        foreach s {-1 1} {stack $x [expr {$s * ($y - 1.0)}] 2 3}
+        rect m3 [expr {$x - 0.4}] [expr {-$y}] [expr {$x + 0.4}] $y
+    } else {
+        set y $line($net)
+        rect m3 [expr {$x - 0.3}] [expr {-$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+        foreach s {-1 1} {stack $x [expr {$s * $y}] 2 3}
+    }
+}
+
+# Ports in the schematic's order, and the inner nodes that the benches force or probe
+set n 0
+proc port_on {name layer x1 y1 x2 y2} {
+    label_on $name $layer $x1 $y1 $x2 $y2
+    port make [incr ::n]
+}
+port_on vinp m2 0.25 5.6 0.85 6.4
+port_on vinn m2 0.25 -6.4 0.85 -5.6
+port_on voutp m4 [expr {$tap_x + 0.5}] [expr {-$ms_out - 0.25}] [expr {$tap_x + 1.1}] [expr {-$ms_out + 0.25}]
+port_on voutn m4 [expr {$tap_x + 0.5}] [expr {$ms_out - 0.25}] [expr {$tap_x + 1.1}] [expr {$ms_out + 0.25}]
+foreach {net layer} {trke m3 trk m3 hld m3 vrst m3 vbp m3 vdd m3 vss m3} {
+    if {[dict exists $left_columns $net]} {
+        set x [dict get $left_columns $net]
+    } else {
+        set x [dict get $right_columns $net]
+    }
+    port_on $net $layer [expr {$x - 0.25}] -0.25 [expr {$x + 0.25}] 0.25
+}
+set x [geo S1 x]
+set y [tracky gate]
+label_on gatep m2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+label_on gaten m2 [expr {$x - 0.2}] [expr {-$y - 0.15}] [expr {$x + 0.2}] [expr {-$y + 0.15}]
+set x [expr {$row_x + 4.5 * $ring_pitch}]
+label_on leftp m3 [expr {$x - 0.5}] 8.0 [expr {$x + 0.5}] 9.0
+label_on leftn m3 [expr {$x - 0.5}] -9.0 [expr {$x + 0.5}] -8.0
+label_on rightp m4 [expr {$x - 0.5}] 8.0 [expr {$x + 0.5}] 9.0
+label_on rightn m4 [expr {$x - 0.5}] -9.0 [expr {$x + 0.5}] -8.0
+
+select clear
+writeall force
+gds write musth_core
+quit -noprompt
