@@ -86,14 +86,23 @@ proc place {name device x y params} {
 }
 
 # The generator's finger pitch is l + 0.29, or 0.48 with several fingers under 0.185 long. Gate
-# contacts alternate between top and bottom when l is under 0.26.
-proc mos {name kind x y w l nf} {
-    place $name sky130_fd_pr__$kind $x $y [list w $w l $l nf $nf]
-    set pitch [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+# contacts alternate between top and bottom when l is under 0.26. With gate contacts on one side
+# only (the long-channel pfets here), the guard ring stays centred on x y and the diffusion moves
+# 0.18 um away from the contacts.
+proc mos {name kind x y w l nf {contacts both}} {
+    set params [list w $w l $l nf $nf]
     set p [string match pfet* $kind]
-    set ::dev($name) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
+    set ring [expr {$w / 2.0 + ($p ? 0.915 : 0.87)}]
+    set yd $y
+    switch $contacts {
+        bottom {lappend params topc 0; set ring [expr {$w / 2.0 + 0.74}]; set yd [expr {$y + 0.18}]}
+        top {lappend params botc 0; set ring [expr {$w / 2.0 + 0.74}]; set yd [expr {$y - 0.18}]}
+    }
+    place $name sky130_fd_pr__$kind $x $y $params
+    set pitch [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+    set ::dev($name) [dict create x $x y $y yd $yd w $w l $l nf $nf pitch $pitch ring $ring \
         rx [expr {($nf * $pitch + 0.29) / 2.0 + 0.51}] \
-        gin [expr {$p ? 0.205 : 0.16}] ring [expr {$p ? 0.83 : 0.785}] \
+        gin [expr {$p ? 0.205 : 0.16}] \
         outer [expr {$w / 2.0 + ($p ? 1.095 : 0.87)}] \
         padhalf [expr {max(0.145, $l / 2.0 - 0.02)}] \
         split [expr {$nf > 1 && $l < 0.26}]]
@@ -127,7 +136,7 @@ proc sdbar {name parity y args} {
 proc gatestrip {name side args} {
     set x [geo $name x]; set nf [geo $name nf]; set pitch [geo $name pitch]
     set ph [geo $name padhalf]
-    set inner [expr {[geo $name y] + $side * ([geo $name w] / 2.0 + [geo $name gin])}]
+    set inner [expr {[geo $name yd] + $side * ([geo $name w] / 2.0 + [geo $name gin])}]
     set outer [expr {$inner + $side * 0.23}]
     set xs [list [expr {$x - ($nf - 1) / 2.0 * $pitch - $ph}] [expr {$x + ($nf - 1) / 2.0 * $pitch + $ph}]]
     set all [concat $xs $args]
@@ -145,8 +154,9 @@ proc gatejoin {name} {
     rect m1 $xl [expr {[geo $name y] - $h}] [expr {$xl + 0.23}] [expr {[geo $name y] + $h}]
 }
 
+# centre line of the guard ring's top (1) or bottom (-1) side
 proc ringy {name side} {
-    return [expr {[geo $name y] + $side * ([geo $name w] / 2.0 + [geo $name ring])}]
+    return [expr {[geo $name y] + $side * ([geo $name ring] - 0.085)}]
 }
 
 proc mim {name x y a} {
@@ -341,7 +351,7 @@ rect m3 $bus_start $bus_low $row_end $bus_high
 rect m2 $bus_start $bus_low [expr {$bus_start + 1.6}] $bus_high
 box [um [expr {$bus_start + 0.2}]] [um [expr {$bus_low + 0.2}]] [um [expr {$bus_start + 1.4}]] [um [expr {$bus_high - 0.2}]]
 paint via2
-rect m4 [expr {$row_x - 7.5}] $bus_low [expr {$follower_x - 0.3}] $bus_high
+rect m4 [expr {$row_x - 7.5}] 8.1 [expr {$follower_x - 0.3}] 8.9
 
 # Reset switch S2: drain fingers on rightp under the bus, source on vrst, gate on trke
 set w 6.5
@@ -366,18 +376,18 @@ rect m3 [expr {$xb - 0.2}] 0.3 [expr {$xb + 0.2}] [ringy S2 -1]
 # gate from the rightp bus
 set mf_x [expr {$follower_x + 10.315}]
 set mf_y 8.5
-mos Mf pfet_01v8_lvt $mf_x $mf_y 10 0.5 24
+mos Mf pfet_01v8_lvt $mf_x $mf_y 10 0.5 24 bottom
 set gate_x [expr {$follower_x - 0.6}]
 set yg [gatestrip Mf -1 [expr {$gate_x - 0.2}]]
 stack $gate_x $yg 1 4
-rect m4 [expr {$gate_x - 0.3}] [expr {$yg - 0.22}] [expr {$gate_x + 0.3}] $bus_high
-set yvss [expr {$mf_y - 5 + 0.35}]
+rect m4 [expr {$gate_x - 0.3}] [expr {$yg - 0.22}] [expr {$gate_x + 0.3}] 8.9
+set yvss [expr {[geo Mf yd] - 5 + 0.35}]
 sdbar Mf 0 $yvss
 foreach x [stripes Mf 0] {
     stack $x $yvss 2 3
     rect m3 [expr {$x - 0.2}] 0.3 [expr {$x + 0.2}] $yvss
 }
-set mf_out [expr {$mf_y + 5 - 0.35}]
+set mf_out [expr {[geo Mf yd] + 5 - 0.35}]
 sdbar Mf 1 $mf_out
 set yr [ringy Mf 1]
 set i 0
@@ -393,15 +403,15 @@ foreach x [stripes Mf 1] {
 set ms_x [expr {$follower_x + 16.635}]
 set ms_y 22.5
 set w 10.75
-mos Ms pfet_01v8 $ms_x $ms_y $w 0.5 40
+mos Ms pfet_01v8 $ms_x $ms_y $w 0.5 40 top
 set tap_x [expr {$follower_x + 33.9}]
-set ms_out [expr {$ms_y - $w / 2.0 + 0.35}]
+set ms_out [expr {[geo Ms yd] - $w / 2.0 + 0.35}]
 sdbar Ms 1 $ms_out $tap_x
 foreach x [stripes Mf 1] {
     stack $x $ms_out 2 3
     rect m3 [expr {$x - 0.2}] $mf_out [expr {$x + 0.2}] $ms_out
 }
-set ms_vdd [expr {$ms_y + $w / 2.0 - 0.35}]
+set ms_vdd [expr {[geo Ms yd] + $w / 2.0 - 0.35}]
 sdbar Ms 0 $ms_vdd
 set yrail [expr {([lindex $rail(vdd) 0] + [lindex $rail(vdd) 1]) / 2.0}]
 foreach x [stripes Ms 0] {
@@ -499,7 +509,7 @@ foreach unit {D A B B A B A A B D} {
     }
     if {$side != 0} {
         rect m3 [expr {$x - 7.055}] [expr {$side * 6.2}] [expr {$x + 7.055}] [expr {$side * ($bus_low + 0.2)}]
-        rect m4 [expr {$x - 6.3}] [expr {$side * 5.6}] [expr {$x + 4.9}] [expr {$side * ($bus_low + 0.2)}]
+        rect m4 [expr {$x - 3.0}] [expr {$side * 5.6}] [expr {$x + 1.0}] [expr {$side * 8.5}]
     }
     incr k
 }
