@@ -117,3 +117,28 @@ The block bench (`benches/blocks/bias.sp`) gives vrst of 0.438 to 0.461 V over t
 ## Crossings
 
 The stress bench was run once at the two crossings that the ranges allow, with `signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9` and `--corner ff_hot --at vdd=1.7`. At ff, 85 C, 1.7 V the worst device sees 1.743 V. At ss, -40 C, 1.9 V the clock generator's hold-side latch pfet (xmholdpb) and the trke_late inverter reach 1.952 V, 2 mV over the limit, because the slow process leaves the small nodes longer between the two devices' transitions. This case is listed in signoff/pending. The trk lead after trke is within 3 ps of its 0.4 ns limit at ss, -40 C, so the fix has to keep the trke_late delay.
+
+## Core layout
+
+The core is drawn by `layout/musth_core.tcl` (see doc/layout.md). `make core && signoff run signoff/musth_core.toml` ends SIGNOFF PASS: no DRC error in the KLayout deck or Magic's full rules, an LVS match, the planted fault caught, and core_function met at all five corners on the extracted core.
+
+| Corner | Held gain of the extracted core (V/V) |
+|---|---|
+| tt | 0.8961 |
+| ss_cold | 0.9071 |
+| ss_hot | 0.8999 |
+| ff_cold | 0.8937 |
+| ff_hot | 0.8840 |
+
+The hold bench of the whole macro with the extracted core at tt (`signoff sim signoff/musth.toml hold --corner tt`, with musth_core given its layout and `parasitics = "c"` for this run only) gave a held gain of 0.8977, a lowest right plate of 0.339 V and a current-source margin of 408 to 419 mV. The schematic gave 0.9136 V/V in the CI run of the README.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| a second `make core` drew the supply columns twice, 0.2 um apart, and Magic's DRC of build/musth_core.mag flagged metal3 spacing | Magic's `load` reads a cell of that name left in build/ by the run before, so the new shapes were drawn over the old ones | the script deletes its own cells and GDS before it draws |
+| metal1 minimum area at each single-finger device, metal3 minimum area at the bootstrap capacitors' stubs (Magic's DRC of build/musth_core.mag) | the generator's unused top gate contact is 0.29 by 0.23 um of metal1, and a metal3 pad between via2 and via3 was 0.44 um a side | a 0.38 um tall metal1 patch over the unused contact, and 0.5 um metal3 pads between via2 and via3 |
+| `make core` passed on a core drawn only in part | Magic goes on after an error in a script and exits with 0 | the script runs itself under catch and exits with 1 |
+| LVS: every bootstrap source and drain open (`signoff run signoff/musth_core.toml --only drc,lvs`) | the metal3 stubs from the source and drain bars had no via2 at the bar | via2 at both ends of each stub |
+| LVS: leftp and leftn merged with hld (same run) | the start of each left-plate bus overlapped the metal3 drop from the hld track to the S3 gate | the bus starts 0.5 um further right |
+| right-plate wiring over its budget (`signoff extract signoff/musth_core.toml musth_core`) | the first extraction gave rightp 22.8 fF to vss and 16.0 fF to voutn besides 87.1 fF to its own left plate. About 5 fF is the substrate capacitance that Magic gives the four capm top plates, and erasing the follower from a copy of the layout took 12 fF of the rest away: its 24 gate fingers and their contact strip | the rightp bus is now 0.8 um of metal4 centred over the 1.8 um leftp bus, and the follower and current source have gate contacts on one side only. rightp now has 21.8 fF to vss, 13.8 fF to voutn, 4.3 fF to vrst and 3.4 fF to rightn. This is still about 14 fF over the 17 fF that the 60 fF budget leaves, and open |
+
+The S1 gate carries 15.4 fF of wiring, which with the schematic's 62 fF stays inside the 80 fF that the bootstrap capacitor allows.
