@@ -85,8 +85,17 @@ proc place {name device x y params} {
     select clear
 }
 
-# The generator's finger pitch is l + 0.29, or 0.48 with several fingers under 0.185 long. Gate
-# contacts alternate between top and bottom when l is under 0.26. With gate contacts on one side
+# The generator's finger pitch is l + 0.29, or 0.48 with several fingers under 0.185 long.
+proc finger_pitch {l nf} {
+    return [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+}
+
+# half width of a generated MOS to the outer edge of its guard ring
+proc ring_half_width {l nf} {
+    return [expr {($nf * [finger_pitch $l $nf] + 0.29) / 2.0 + 0.51}]
+}
+
+# Gate contacts alternate between top and bottom when l is under 0.26. With gate contacts on one side
 # only (the long-channel pfets here), the guard ring stays centred on x y and the diffusion moves
 # 0.18 um away from the contacts.
 proc mos {name kind x y w l nf {contacts both}} {
@@ -99,9 +108,8 @@ proc mos {name kind x y w l nf {contacts both}} {
         top {lappend params botc 0; set ring [expr {$w / 2.0 + 0.74}]; set yd [expr {$y - 0.18}]}
     }
     place $name sky130_fd_pr__$kind $x $y $params
-    set pitch [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
-    set ::dev($name) [dict create x $x y $y yd $yd w $w l $l nf $nf pitch $pitch ring $ring \
-        rx [expr {($nf * $pitch + 0.29) / 2.0 + 0.51}] \
+    set ::dev($name) [dict create x $x y $y yd $yd w $w l $l nf $nf ring $ring \
+        pitch [finger_pitch $l $nf] rx [ring_half_width $l $nf] \
         gin [expr {$p ? 0.205 : 0.16}] \
         outer [expr {$w / 2.0 + ($p ? 1.095 : 0.87)}] \
         padhalf [expr {max(0.145, $l / 2.0 - 0.02)}] \
@@ -122,7 +130,7 @@ proc stripes {name parity} {
     return $xs
 }
 
-# metal2 bar over the stripes of one parity at height y, reaching x0 and x1 as well
+# metal2 bar over the stripes of one parity at height y, reaching any x given after it
 proc sdbar {name parity y args} {
     set xs [stripes $name $parity]
     foreach x $xs {stripe_via $x $y}
@@ -131,7 +139,7 @@ proc sdbar {name parity y args} {
         [expr {[tcl::mathfunc::max {*}$all] + 0.13}] [expr {$y + 0.19}]
 }
 
-# metal1 strip over the gate contacts on side 1 (top) or -1 (bottom), reaching x0 and x1 as well;
+# metal1 strip over the gate contacts on side 1 (top) or -1 (bottom), reaching any x given after it;
 # returns the height for a via stack whose pad lies flush with the strip's inner edge
 proc gatestrip {name side args} {
     set x [geo $name x]; set nf [geo $name nf]; set pitch [geo $name pitch]
@@ -166,10 +174,12 @@ proc mim {name x y a} {
 # Bootstrap: devices and capacitors in one band, net tracks on metal2 below it
 
 set band 21.0
+# y and width of each net's track. vinp enters at the left edge and reaches S1 at the right end
+# of the band, so its track is wide; vdd carries the charge that refills the bootstrap capacitor.
 array set track {
-    vss {4.5 0.8} in {6.0 1.0} out {8.5 1.8} trk {10.3 0.4} hld {11.1 0.4} vdd {11.9 0.4}
-    trkb {12.7 0.4} n1 {13.5 0.4} n2 {14.3 0.4} release {15.1 0.4} mid {15.9 0.4}
-    p {16.7 0.4} gate {17.5 0.4} top {18.3 0.4} bottom {19.1 0.4}
+    vss {4.5 0.8} in {6.25 2.0} out {8.5 1.8} trk {10.3 0.4} hld {11.1 0.4} vdd {12.1 0.8}
+    trkb {13.1 0.4} n1 {13.9 0.4} n2 {14.7 0.4} release {15.5 0.4} mid {16.3 0.4}
+    p {17.1 0.4} gate {17.9 0.4} top {18.7 0.4} bottom {19.5 0.4}
 }
 
 proc tracky {net} {
@@ -199,7 +209,7 @@ set gap 0.6
 # One bootstrap device with its terminals d g s b. The even stripes (s) go out on the left, the
 # odd stripes (d) on the right, the gate from the bottom strip, and the guard ring from its bottom side.
 proc boot_mos {name kind w l nf d g s b} {
-    set rx [expr {($nf * (($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29) + 0.29) / 2.0 + 0.51}]
+    set rx [ring_half_width $l $nf]
     set x [expr {$::cursor + $rx + 0.7}]
     set outer [expr {$w / 2.0 + ([string match pfet* $kind] ? 1.095 : 0.87)}]
     set y [expr {$::band + $outer}]
@@ -266,35 +276,35 @@ proc boot_deep_well {devices} {
     set ::cursor [expr {$right + 4.6}]
 }
 
-# The bootstrapped switch as in circuits/bootswitch.spice, named by its side. Each line is one
-# device and its nets, so a capacitor is added or removed with one line.
-proc bootstrap {side} {
+# The bootstrapped switch as in circuits/bootswitch.spice. Each line is one device and its nets,
+# so a capacitor is added or removed with one line.
+proc bootstrap {} {
     set ::cursor 5.5
     array unset ::reach
-    boot_mim ${side}Ctrkb 4.5 trkb vss
-    boot_mim ${side}Crelease 3.2 release vss
-    boot_mim ${side}Cp 2.7 p vss
-    boot_mim ${side}C1 5 n1 trk
-    boot_mim ${side}C2 5 n2 hld
-    boot_mos ${side}Minvp pfet_01v8 3 0.15 1 trkb trk vdd vdd
-    boot_mos ${side}Minvn nfet_01v8 1.5 0.15 1 trkb trk vss vss
-    boot_mos ${side}Mreleasep pfet_01v8 2 0.15 1 release trk vdd vdd
-    boot_mos ${side}Mreleasen nfet_01v8 0.42 0.5 1 release trk vss vss
-    boot_mos ${side}M10 nfet_01v8 2 0.15 1 mid trkb vss vss
-    boot_mos ${side}M6 pfet_01v8 1 0.15 1 p trk vdd vdd
+    boot_mim Ctrkb 4.5 trkb vss
+    boot_mim Crelease 3.2 release vss
+    boot_mim Cp 2.7 p vss
+    boot_mim C1 5 n1 trk
+    boot_mim C2 5 n2 hld
+    boot_mos Minvp pfet_01v8 3 0.15 1 trkb trk vdd vdd
+    boot_mos Minvn nfet_01v8 1.5 0.15 1 trkb trk vss vss
+    boot_mos Mreleasep pfet_01v8 2 0.15 1 release trk vdd vdd
+    boot_mos Mreleasen nfet_01v8 0.42 0.5 1 release trk vss vss
+    boot_mos M10 nfet_01v8 2 0.15 1 mid trkb vss vss
+    boot_mos M6 pfet_01v8 1 0.15 1 p trk vdd vdd
     boot_deep_well [list \
-        [list ${side}M1 nfet_01v8 1 0.15 1 vdd n2 n1 vdd] \
-        [list ${side}M2 nfet_01v8 1 0.15 1 vdd n1 n2 vdd] \
-        [list ${side}M3 nfet_01v8 2 0.15 1 vdd n2 top vdd]]
-    boot_mim ${side}Cboot 14 top bottom
-    boot_mos ${side}M12 nfet_01v8 6 0.15 2 bottom release vss vss
-    boot_mos ${side}M5 nfet_01v8 1 0.15 1 p trk bottom vss
-    boot_mos ${side}M9 nfet_01v8 1 0.15 1 p gate bottom vss
-    boot_mos ${side}M4 pfet_01v8 1 0.15 1 p gate top top
-    boot_mos ${side}M8 pfet_01v8 6 0.15 1 gate p top top
-    boot_mos ${side}M7 nfet_01v8 2 0.15 1 gate vdd mid vss
-    boot_mos ${side}M11 nfet_01v8 4 0.15 1 in gate bottom vss
-    boot_mos ${side}S1 nfet_01v8 5 0.15 4 out gate in vss
+        [list M1 nfet_01v8 1 0.15 1 vdd n2 n1 vdd] \
+        [list M2 nfet_01v8 1 0.15 1 vdd n1 n2 vdd] \
+        [list M3 nfet_01v8 2 0.15 1 vdd n2 top vdd]]
+    boot_mim Cboot 14 top bottom
+    boot_mos M12 nfet_01v8 6 0.15 2 bottom release vss vss
+    boot_mos M5 nfet_01v8 1 0.15 1 p trk bottom vss
+    boot_mos M9 nfet_01v8 1 0.15 1 p gate bottom vss
+    boot_mos M4 pfet_01v8 1 0.15 1 p gate top top
+    boot_mos M8 pfet_01v8 6 0.15 1 gate p top top
+    boot_mos M7 nfet_01v8 2 0.15 1 gate vdd mid vss
+    boot_mos M11 nfet_01v8 4 0.15 1 in gate bottom vss
+    boot_mos S1 nfet_01v8 5 0.15 4 out gate in vss
 }
 
 # Tracks span their stubs and the points given in ::reach beyond them.
@@ -314,7 +324,7 @@ set ring_pitch 16.0
 
 # The bootstrap's width sets where the rest goes, so draw it first.
 load musth_half
-bootstrap ""
+bootstrap
 set boot_end $cursor
 set s3_x [expr {$boot_end + 5.0}]
 set row_x [expr {$s3_x + 11.5}]
@@ -326,7 +336,9 @@ set right_columns [list vss [expr {$follower_x + 55.5}] trke [expr {$follower_x 
     vrst [expr {$follower_x + 58.0}] vbp [expr {$follower_x + 59.0}]]
 set right_edge [expr {$follower_x + 59.5}]
 set bus_low 7.6
-set bus_high 9.4
+set bus_high 10.6
+set right_low 8.7
+set right_high 9.5
 array set rail {vdd {36.5 38.5} vss {39.5 41.5}}
 array set line {trke 30.0 vrst 30.8 vbp 31.6}
 
@@ -347,21 +359,24 @@ stack $s3_gate_x $s3_gate_y 1 3
 
 # Plate buses: leftp on metal3 with rightp on metal4 over it
 set bus_start [expr {$row_x - 8.0}]
+# The rightp bus is narrower than the leftp bus under it, so that its fringe field ends on leftp.
+lassign $track(out) y w
 rect m3 $bus_start $bus_low $row_end $bus_high
-rect m2 $bus_start $bus_low [expr {$bus_start + 1.6}] $bus_high
-box [um [expr {$bus_start + 0.2}]] [um [expr {$bus_low + 0.2}]] [um [expr {$bus_start + 1.4}]] [um [expr {$bus_high - 0.2}]]
+rect m2 $bus_start [expr {$y - $w / 2.0}] [expr {$bus_start + 1.6}] [expr {$y + $w / 2.0}]
+box [um [expr {$bus_start + 0.2}]] [um [expr {$y - $w / 2.0 + 0.2}]] [um [expr {$bus_start + 1.4}]] [um [expr {$y + $w / 2.0 - 0.2}]]
 paint via2
-rect m4 [expr {$row_x - 7.5}] 8.1 [expr {$follower_x - 0.3}] 8.9
+rect m4 [expr {$row_x - 7.5}] $right_low [expr {$follower_x - 0.3}] $right_high
 
 # Reset switch S2: drain fingers on rightp under the bus, source on vrst, gate on trke
 set w 6.5
-mos S2 nfet_01v8 $s2_x 8.5 $w 0.15 4
-sdbar S2 1 8.5
-foreach x [stripes S2 1] {stack $x 8.5 2 4}
+set s2_y [expr {($right_low + $right_high) / 2.0}]
+mos S2 nfet_01v8 $s2_x $s2_y $w 0.15 4
+sdbar S2 1 $s2_y
+foreach x [stripes S2 1] {stack $x $s2_y 2 4}
 set vrst_x [expr {$s2_x - [geo S2 rx] - 0.5}]
-sdbar S2 0 [expr {8.5 + $w / 2.0 - 0.35}] $vrst_x
-stack $vrst_x [expr {8.5 + $w / 2.0 - 0.35}] 2 3
-rect m3 [expr {$vrst_x - 0.2}] [expr {8.5 + $w / 2.0 - 0.35}] [expr {$vrst_x + 0.2}] $line(vrst)
+sdbar S2 0 [expr {$s2_y + $w / 2.0 - 0.35}] $vrst_x
+stack $vrst_x [expr {$s2_y + $w / 2.0 - 0.35}] 2 3
+rect m3 [expr {$vrst_x - 0.2}] [expr {$s2_y + $w / 2.0 - 0.35}] [expr {$vrst_x + 0.2}] $line(vrst)
 stack $vrst_x $line(vrst) 2 3
 gatejoin S2
 set yg [gatestrip S2 1]
@@ -374,13 +389,15 @@ rect m3 [expr {$xb - 0.2}] 0.3 [expr {$xb + 0.2}] [ringy S2 -1]
 
 # Follower Mf next to the axis: drain fingers on vss, source fingers and n-well on the output,
 # gate from the rightp bus
-set mf_x [expr {$follower_x + 10.315}]
+# The n-wells of Mf and Ms start at follower_x; Ms is 8 finger pitches wider on each side, so
+# the source fingers of Mf line up with the drain fingers of Ms.
+set mf_x [expr {$follower_x + [ring_half_width 0.5 24] + 0.18}]
 set mf_y 8.5
 mos Mf pfet_01v8_lvt $mf_x $mf_y 10 0.5 24 bottom
 set gate_x [expr {$follower_x - 0.6}]
 set yg [gatestrip Mf -1 [expr {$gate_x - 0.2}]]
 stack $gate_x $yg 1 4
-rect m4 [expr {$gate_x - 0.3}] [expr {$yg - 0.22}] [expr {$gate_x + 0.3}] 8.9
+rect m4 [expr {$gate_x - 0.3}] [expr {$yg - 0.22}] [expr {$gate_x + 0.3}] $right_high
 set yvss [expr {[geo Mf yd] - 5 + 0.35}]
 sdbar Mf 0 $yvss
 foreach x [stripes Mf 0] {
@@ -400,7 +417,7 @@ foreach x [stripes Mf 1] {
 }
 
 # Current source Ms further out: drain fingers on the output, source fingers and n-well on vdd
-set ms_x [expr {$follower_x + 16.635}]
+set ms_x [expr {$follower_x + [ring_half_width 0.5 40] + 0.18}]
 set ms_y 22.5
 set w 10.75
 mos Ms pfet_01v8 $ms_x $ms_y $w 0.5 40 top
@@ -509,7 +526,7 @@ foreach unit {D A B B A B A A B D} {
     }
     if {$side != 0} {
         rect m3 [expr {$x - 7.055}] [expr {$side * 6.2}] [expr {$x + 7.055}] [expr {$side * ($bus_low + 0.2)}]
-        rect m4 [expr {$x - 3.0}] [expr {$side * 5.6}] [expr {$x + 1.0}] [expr {$side * 8.5}]
+        rect m4 [expr {$x - 3.0}] [expr {$side * 5.6}] [expr {$x + 1.0}] [expr {$side * ($right_low + 0.4)}]
     }
     incr k
 }
@@ -569,8 +586,8 @@ label_on gaten m2 [expr {$x - 0.2}] [expr {-$y - 0.15}] [expr {$x + 0.2}] [expr 
 set x [expr {$row_x + 4.5 * $ring_pitch}]
 label_on leftp m3 [expr {$x - 0.5}] 8.0 [expr {$x + 0.5}] 9.0
 label_on leftn m3 [expr {$x - 0.5}] -9.0 [expr {$x + 0.5}] -8.0
-label_on rightp m4 [expr {$x - 0.5}] 8.0 [expr {$x + 0.5}] 9.0
-label_on rightn m4 [expr {$x - 0.5}] -9.0 [expr {$x + 0.5}] -8.0
+label_on rightp m4 [expr {$x - 0.5}] [expr {$right_low + 0.1}] [expr {$x + 0.5}] [expr {$right_high - 0.1}]
+label_on rightn m4 [expr {$x - 0.5}] [expr {-$right_high + 0.1}] [expr {$x + 0.5}] [expr {-$right_low - 0.1}]
 
 select clear
 writeall force
