@@ -124,13 +124,13 @@ The core is drawn by `layout/musth_core.tcl` (see doc/layout.md). `make core && 
 
 | Corner | Held gain of the extracted core (V/V) |
 |---|---|
-| tt | 0.8961 |
-| ss_cold | 0.9071 |
-| ss_hot | 0.8999 |
-| ff_cold | 0.8937 |
-| ff_hot | 0.8840 |
+| tt | 0.8989 |
+| ss_cold | 0.9097 |
+| ss_hot | 0.9024 |
+| ff_cold | 0.8969 |
+| ff_hot | 0.8872 |
 
-The hold bench of the whole macro with the extracted core at tt (`signoff sim signoff/musth.toml hold --corner tt`, with musth_core given its layout and `parasitics = "c"` for this run only) gave a held gain of 0.8977, a lowest right plate of 0.339 V and a current-source margin of 408 to 419 mV. The schematic gave 0.9136 V/V in the CI run of the README.
+The hold bench of the whole macro with the extracted core at tt (`signoff sim signoff/musth.toml hold --corner tt`, with musth_core given its layout and `parasitics = "c"` for this run only) gave a held gain of 0.8989, a lowest right plate of 0.339 V and a current-source margin of 408 to 419 mV, and over its ten mismatch samples a lowest right plate of 0.314 V and a margin of at least 386 mV. The schematic gave 0.9136 V/V in the CI run of the README. The core's gain table above comes from the same layout in `signoff run signoff/musth_core.toml`.
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -139,6 +139,6 @@ The hold bench of the whole macro with the extracted core at tt (`signoff sim si
 | `make core` passed on a core drawn only in part | Magic goes on after an error in a script and exits with 0 | the script runs itself under catch and exits with 1 |
 | LVS: every bootstrap source and drain open (`signoff run signoff/musth_core.toml --only drc,lvs`) | the metal3 stubs from the source and drain bars had no via2 at the bar | via2 at both ends of each stub |
 | LVS: leftp and leftn merged with hld (same run) | the start of each left-plate bus overlapped the metal3 drop from the hld track to the S3 gate | the bus starts 0.5 um further right |
-| right-plate wiring over its budget (`signoff extract signoff/musth_core.toml musth_core`) | the first extraction gave rightp 22.8 fF to vss and 16.0 fF to voutn besides 87.1 fF to its own left plate. About 5 fF is the substrate capacitance that Magic gives the four capm top plates, and erasing the follower from a copy of the layout took 12 fF of the rest away: its 24 gate fingers and their contact strip | the rightp bus is now 0.8 um of metal4 centred over the 1.8 um leftp bus, and the follower and current source have gate contacts on one side only. rightp now has 21.8 fF to vss, 13.8 fF to voutn, 4.3 fF to vrst and 3.4 fF to rightn. This is still about 14 fF over the 17 fF that the 60 fF budget leaves, and open |
+| right-plate wiring over its budget (`signoff extract signoff/musth_core.toml musth_core`) | the first extraction gave rightp 22.8 fF to vss and 16.0 fF to voutn besides 87.1 fF to its own left plate. About 5 fF is the substrate capacitance that Magic gives the four capm top plates, and erasing the follower from a copy of the layout took 12 fF of the rest away: its 24 gate fingers and their contact strip | the rightp bus is now 0.8 um of metal4 centred over a 3.0 um leftp bus, and the follower and current source have gate contacts on one side only. rightp now has 21.3 fF to vss, 13.8 fF to voutn, 4.3 fF to vrst, 2.9 fF to rightn and 2.0 fF to other nets. The 30 fF besides voutn is still 13 fF over the 17 fF that the 60 fF budget leaves, and open |
 
-The S1 gate carries 15.4 fF of wiring, which with the schematic's 62 fF stays inside the 80 fF that the bootstrap capacitor allows.
+The S1 gate carries 15.0 fF of wiring, which with the schematic's 62 fF stays inside the 80 fF that the bootstrap capacitor allows.

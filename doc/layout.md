@@ -14,7 +14,7 @@ The p and n halves mirror about a horizontal axis through the middle of the hold
 |---|---|---|---|
 | left edge, 0 to 5 | columns for trk, hld, vdd and vss on metal3, vinp at the end of its track | vss line | vinn |
 | bootstrap, 5 to 143 | bootstrap p: a band of devices and capacitors from y = 21 to 35, its net tracks on metal2 from y = 4 to 19 | vss line | bootstrap n |
-| S3 and row, 143 to 310 | leftp bus (metal3) with the rightp bus (metal4) over it at y = 7.6 to 9.4 | S3, then the row of ten capacitor units | leftn and rightn buses |
+| S3 and row, 143 to 310 | leftp bus (metal3, y = 7.6 to 10.6) with the rightp bus (metal4, y = 8.7 to 9.5) over it | S3, then the row of ten capacitor units | leftn and rightn buses |
 | right, 310 to 373 | S2p on the rightp bus, follower p next to the axis, its current source above it, its output capacitor to the right, and the trke, vrst and vbp lines at y = 30 to 32 | vss line between the two followers | S2n, follower n, current source, output capacitor |
 | right edge, 373 to 378 | columns for vss, trke, vrst and vbp on metal3 | | |
 
@@ -22,7 +22,7 @@ The supplies mirror too. A vdd rail and, outside it, a vss rail run along the to
 
 ## Bootstrap
 
-Each bootstrap is one procedure, `bootstrap`, whose body is a list of its devices with their sizes and nets, one line each. A MOS line gives d, g, s and b, and a capacitor line its top and bottom plate. The devices stand side by side in one band, each with four metal3 stubs down to the metal2 track of its net: the even source and drain stripes on the left, the odd ones on the right, the gate from its bottom contact strip and the guard ring from its bottom side. A capacitor takes its top plate down on metal4 and its bottom plate on metal3. Each track spans the stubs of its net, so adding or removing a capacitor is one line and its nets' tracks follow. The vss stubs go on to the vss line on the axis.
+Each bootstrap is one procedure, `bootstrap`, whose body is a list of its devices with their sizes and nets, one line each. A MOS line gives d, g, s and b, and a capacitor line its top and bottom plate. The devices stand side by side in one band, each with four metal3 stubs down to the metal2 track of its net: the even source and drain stripes on the left, the odd ones on the right, the gate from its bottom contact strip and the guard ring from its bottom side. A capacitor takes its top plate down on metal4 and its bottom plate on metal3. Each track spans the stubs of its net, so adding or removing a capacitor is one line and its nets' tracks follow. The vss stubs go on to the vss line on the axis. The tracks are 0.4 um wide, but vinp's is 2 um, since it runs the length of the band from the left edge to S1, and vdd's 0.8 um, since it carries the charge that refills the bootstrap capacitor.
 
 From left to right the band holds the small capacitors (Ctrkb, Crelease, Cp, C1, C2), the inverters and M10 and M6, the deep n-well with M1, M2 and M3, the bootstrap capacitor, and then the gate drive M12, M5, M9, M4, M8, M7, M11 and the switch S1. The gate drive sits against the bootstrap capacitor and S1 sits against the gate drive, so the gate track spans only the last six devices.
 
@@ -30,7 +30,7 @@ From left to right the band holds the small capacitors (Ctrkb, Crelease, Cp, C1,
 
 The two hold capacitors form one row of ten cap_mim_m3_1 units of 12.25 um a side at a pitch of 16 um, which keeps every capacitor 1.34 um from unrelated metal3 (capm.11). The eight active units are ordered A B B A B A A B, which puts the centroids of the two capacitors at the same point, and a dummy unit with both plates on vss closes each end so that every active unit has the same surroundings. The dummies reach vss through their metal3 plates, which continue into the axis vss line. Each A unit (p side) takes both plates up to the leftp and rightp buses, and each B unit takes them down to the n buses, so no plate wire crosses another. Both buses of each pair span the whole row, so the two halves see the same length. The schematic describes each hold capacitor as four units in parallel, as drawn.
 
-The leftp bus is 1.8 um of metal3 and the rightp bus 0.8 um of metal4 centred over it, so the rightp bus's fringe field ends on its own left plate, in parallel with the hold capacitor, rather than on the substrate.
+The leftp bus is 3.0 um of metal3 and the rightp bus 0.8 um of metal4 centred over it, so the rightp bus's fringe field ends on its own left plate, in parallel with the hold capacitor, rather than on the substrate. S2 sits under the rightp bus where it leaves the row, and the follower gate is reached by a short metal4 leg down from the bus.
 
 The two followers sit next to the axis, one above and one below, with their current sources further out, so the matched pairs are as close as the mirror allows. Both follower devices have 24 fingers in the same orientation, each in its own n-well, with the gate contacted on the side towards the axis. Each current source has its own n-well on vdd, gate contacted on the side away from the axis. A vertical gradient across the mirror gives the followers a static offset, which the trim takes out. The two S1 gate lines, the two right-plate lines and the two left-plate lines are mirror images, so they have equal length and equal surroundings.
 
@@ -53,12 +53,12 @@ The figures are wiring capacitances from `signoff extract signoff/musth_core.tom
 
 | Node | Why | Measure | Extracted wiring |
 |---|---|---|---|
-| rightp, rightn | isolated in hold, so their nonlinear capacitance distorts the held value, and the budget allows 60 fF on each, of which the schematic's S2 drain and follower gate take about 43 fF | metal4 over the own left-plate bus, S2 and the follower gate at the row's right end, no clock line above or below, mirror images | 127.6 fF, of which 82.3 fF to the own left plate, 13.8 fF to the follower output, 21.8 fF to vss, 4.3 fF to vrst, 3.4 fF to the other right plate and 2.0 fF to other nets |
-| gatep, gaten | the gate parasitic divides the boost (bootstrap capacitor at least five times the gate-side parasitic, 80 fF, of which the schematic takes about 62 fF) | S1 next to the bootstrap's gate drive, short track | 15.4 fF |
-| bootstrap top and bottom plates | parasitics take boost as the gate does | the gate drive devices sit against the capacitor | top 37.6 fF (20.0 fF of it to the bottom plate), bottom 35.8 fF |
-| leftp, leftn | carry the metal3 bottom plate's substrate capacitance by design, and their series resistance adds to the track pole | wide metal3 buses | 141.8 fF and 143.2 fF, of which 82.3 fF to the own right plate |
+| rightp, rightn | isolated in hold, so their nonlinear capacitance distorts the held value, and the budget allows 60 fF on each, of which the schematic's S2 drain and follower gate take about 43 fF | metal4 over the own left-plate bus, S2 and the follower gate at the row's right end, no clock line above or below, mirror images | 132.2 fF, of which 88.0 fF to the own left plate, 13.8 fF to the follower output, 21.3 fF to vss, 4.3 fF to vrst, 2.9 fF to the other right plate and 2.0 fF to other nets |
+| gatep, gaten | the gate parasitic divides the boost (bootstrap capacitor at least five times the gate-side parasitic, 80 fF, of which the schematic takes about 62 fF) | S1 next to the bootstrap's gate drive, short track | 15.0 fF |
+| bootstrap top and bottom plates | parasitics take boost as the gate does | the gate drive devices sit against the capacitor | top 37.3 fF (20.0 fF of it to the bottom plate), bottom 35.5 fF |
+| leftp, leftn | carry the metal3 bottom plate's substrate capacitance by design, and their series resistance adds to the track pole | wide metal3 buses | 145.4 fF and 146.9 fF, of which 88.0 fF to the own right plate |
 
-The right plate carries more wiring than its budget leaves. The part to the own left plate only adds to the hold capacitor, and the part to the follower output is bootstrapped by the follower. The 31 fF that remains is over the 17 fF left by the budget. About 5 fF of it is the substrate capacitance that the extraction gives each capm top plate, and about 12 fF is the follower's gate poly and its contact strip.
+The right plate carries more wiring than its budget leaves. The part to the own left plate only adds to the hold capacitor, and the part to the follower output is bootstrapped by the follower. The 30 fF that remains is 13 fF over the 17 fF left by the budget. About 5 fF of it is the substrate capacitance that the extraction gives each capm top plate, and about 12 fF is the follower's gate poly and its contact strip.
 
 ## Ports and labels
 
