@@ -134,7 +134,7 @@ The hold bench of the whole macro with the extracted core at tt (`signoff sim si
 
 | What failed | Cause | Fix |
 |---|---|---|
-| a second `make core` drew the supply columns twice, 0.2 um apart, and Magic's DRC of build/musth_core.mag flagged metal3 spacing | Magic's `load` reads a cell of that name left in build/ by the run before, so the new shapes were drawn over the old ones | the script deletes its own cells and GDS before it draws |
+| metal3 spacing between the vdd and vss columns at the left edge (Magic's DRC of build/musth_core.mag), still there after the vss column had moved | the columns were 0.8 um wide at a 1 um pitch; after the move, Magic's `load` read the cell that the run before had left in build/ and drew the new shapes over the old ones | the vss column at 1.2 um from the vdd column, and the script deletes its own cells and GDS before it draws |
 | metal1 minimum area at each single-finger device, metal3 minimum area at the bootstrap capacitors' stubs (Magic's DRC of build/musth_core.mag) | the generator's unused top gate contact is 0.29 by 0.23 um of metal1, and a metal3 pad between via2 and via3 was 0.44 um a side | a 0.38 um tall metal1 patch over the unused contact, and 0.5 um metal3 pads between via2 and via3 |
 | `make core` passed on a core drawn only in part | Magic goes on after an error in a script and exits with 0 | the script runs itself under catch and exits with 1 |
 | LVS: every bootstrap source and drain open (`signoff run signoff/musth_core.toml --only drc,lvs`) | the metal3 stubs from the source and drain bars had no via2 at the bar | via2 at both ends of each stub |

@@ -18,7 +18,7 @@ The p and n halves mirror about a horizontal axis through the middle of the hold
 | right, 310 to 373 | S2p on the rightp bus, follower p next to the axis, its current source above it, its output capacitor to the right, and the trke, vrst and vbp lines at y = 30 to 32 | vss line between the two followers | S2n, follower n, current source, output capacitor |
 | right edge, 373 to 378 | columns for vss, trke, vrst and vbp on metal3 | | |
 
-The supplies mirror too. A vdd rail and, outside it, a vss rail run along the top edge on metal2, and their twins along the bottom edge. The current source of each half is strapped to its own vdd rail with one metal3 strap per source finger. vss also runs along the axis on metal3, from the left vss column under the bootstraps' vss stubs, through S3 to the first dummy capacitor, and from the last dummy between the two followers, whose drains both land on it, to the right vss column. The two supply columns on each edge join the top and bottom rails. Only C is extracted, so a drop in supply wiring that differs between the halves would be an offset and a temperature drift that sign-off cannot see.
+The supplies mirror too. A vdd rail and, outside it, a vss rail run along the top edge on metal2, and their twins along the bottom edge. The current source of each half is strapped to its own vdd rail with one metal3 strap per source stripe. vss also runs along the axis on metal3, from the left vss column under the bootstraps' vss stubs, through S3 to the first dummy capacitor, and from the last dummy between the two followers, whose drains both land on it, to the right vss column. The two supply columns on each edge join the top and bottom rails. Only C is extracted, so a drop in supply wiring that differs between the halves would be an offset and a temperature drift that sign-off cannot see.
 
 ## Bootstrap
 
