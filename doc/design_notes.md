@@ -174,3 +174,28 @@ The noise row keeps 5 uV of its 200 uV, the least margin among the rows that thi
 ## Crossings
 
 The stress bench was run once at the two crossings that the ranges allow, with `signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9` and `--corner ff_hot --at vdd=1.7`. At ff, 85 C, 1.7 V the worst device sees 1.743 V. At ss, -40 C, 1.9 V the clock generator's hold-side latch pfet (xmholdpb) and the trke_late inverter reach 1.952 V, 2 mV over the limit, because the slow process leaves the small nodes longer between the two devices' transitions. This case is listed in signoff/pending. The trk lead after trke is within 3 ps of its 0.4 ns limit at ss, -40 C, so the fix has to keep the trke_late delay.
+
+## Core layout
+
+The core is drawn by `layout/musth_core.tcl` (see doc/layout.md). `make core && signoff run signoff/musth_core.toml` ends SIGNOFF PASS: no DRC error in the KLayout deck or Magic's full rules, an LVS match, the planted fault caught, and core_function met at all five corners on the extracted core.
+
+| Corner | Held gain of the extracted core (V/V) |
+|---|---|
+| tt | 0.8989 |
+| ss_cold | 0.9097 |
+| ss_hot | 0.9024 |
+| ff_cold | 0.8969 |
+| ff_hot | 0.8872 |
+
+The hold bench of the whole macro with the extracted core at tt (`signoff sim signoff/musth.toml hold --corner tt`, with musth_core given its layout and `parasitics = "c"` for this run only) gave a held gain of 0.8989, a lowest right plate of 0.339 V and a current-source margin of 408 to 419 mV, and over its ten mismatch samples a lowest right plate of 0.314 V and a margin of at least 386 mV. The schematic gave 0.9136 V/V in the CI run of the README. The core's gain table above comes from the same layout in `signoff run signoff/musth_core.toml`.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| metal3 spacing between the vdd and vss columns at the left edge (Magic's DRC of build/musth_core.mag), still there after the vss column had moved | the columns were 0.8 um wide at a 1 um pitch; after the move, Magic's `load` read the cell that the run before had left in build/ and drew the new shapes over the old ones | the vss column at 1.2 um from the vdd column, and the script deletes its own cells and GDS before it draws |
+| metal1 minimum area at each single-finger device, metal3 minimum area at the bootstrap capacitors' stubs (Magic's DRC of build/musth_core.mag) | the generator's unused top gate contact is 0.29 by 0.23 um of metal1, and a metal3 pad between via2 and via3 was 0.44 um a side | a 0.38 um tall metal1 patch over the unused contact, and 0.5 um metal3 pads between via2 and via3 |
+| `make core` passed on a core drawn only in part | Magic goes on after an error in a script and exits with 0 | the script runs itself under catch and exits with 1 |
+| LVS: every bootstrap source and drain open (`signoff run signoff/musth_core.toml --only drc,lvs`) | the metal3 stubs from the source and drain bars had no via2 at the bar | via2 at both ends of each stub |
+| LVS: leftp and leftn merged with hld (same run) | the start of each left-plate bus overlapped the metal3 drop from the hld track to the S3 gate | the bus starts 0.5 um further right |
+| right-plate wiring over its budget (`signoff extract signoff/musth_core.toml musth_core`) | the first extraction gave rightp 22.8 fF to vss and 16.0 fF to voutn besides 87.1 fF to its own left plate. About 5 fF is the substrate capacitance that Magic gives the four capm top plates, and erasing the follower from a copy of the layout took 12 fF of the rest away: its 24 gate fingers and their contact strip | the rightp bus is now 0.8 um of metal4 centred over a 3.0 um leftp bus, and the follower and current source have gate contacts on one side only. rightp now has 21.3 fF to vss, 13.8 fF to voutn, 4.3 fF to vrst, 2.9 fF to rightn and 2.0 fF to other nets. The 30 fF besides voutn is still 13 fF over the 17 fF that the 60 fF budget leaves, and open |
+
+The S1 gate carries 15.0 fF of wiring, which with the schematic's 62 fF stays inside the 80 fF that the bootstrap capacitor allows.
