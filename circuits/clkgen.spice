@@ -19,44 +19,47 @@ XCclock clock3 vss sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 * track = NOR(clock3, hold_return). The stacked pfets are six times the nfets, so that track
 * rises fast enough to keep the rising gaps under 0.6 ns at ss. The feedback pfet sits at
 * the output. With it at vdd, the stack node floated 0.24 V above vdd after the feedback
-* turned it off. 5 fF on the stack node limits its step when clock3 turns its pfet off.
+* turned it off. 10 fF on the stack node limits its step when clock3 turns its pfet off
+* (5 fF left 47 mV above vdd at ff, 1.9 V).
 XMtrackpa track_stack clock3 vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtrackpb track hold_return track_stack vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtrackna track clock3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMtracknb track hold_return vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCtrack_stack track_stack vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
+XCtrack_stack track_stack vss sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24
 
 * hld feedback delay
-* The MIM loads set the gap from hld falling to trke rising near 0.24 ns at ff and 0.48 ns at
-* ss, and hold the 70 to 90 ps edges of hld at ff to 50 mV of overshoot. The second pfet is
+* The MIM loads set the gap from hld falling to trk rising near 0.31 ns at ff and 0.59 ns at
+* ss, -40 C, 1.7 V. They are 7 % smaller than before the trk output stage was slowed, which
+* added 20 ps to that gap. The second pfet is
 * small, since hold_return rises while track is already low, and a larger one threw more
 * charge on hold_return as it turned off.
 XMholdreturn1p hold_return1 hld vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMholdreturn1n hold_return1 hld vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XChold_return1 hold_return1 vss sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XChold_return1 hold_return1 vss sky130_fd_pr__cap_mim_m3_1 W=1.3 L=1.3
 XMholdreturn2p hold_return hold_return1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMholdreturn2n hold_return hold_return1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XChold_return hold_return vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XChold_return hold_return vss sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87
 
 * hold side of the latch
 * hold = NOR(clk, track_return), ordered as the track side. Its pfets stay at 2 um, since the
-* gap from trk falling to hld rising has room.
+* gap from trk falling to hld rising has room. The stack node takes the raw clock edge through
+* the top pfet, and 12 fF holds it within 45 mV of vdd (5 fF gave 52 mV at ss, -40 C, 1.9 V).
 XMholdpa hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMholdpb hold track_return hold_stack vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMholdna hold clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMholdnb hold track_return vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6
+XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45
 
 * trk feedback delay
-* 10 fF on the first node sets the gap from trk falling to hld rising near 0.28 ns at ff and
-* 0.57 ns at ss, and holds the 40 ps edges of trk to 50 mV of overshoot. The second pfet is small for the same
-* reason as in the hld feedback.
+* 8 fF on the first node sets the gap from trk falling to hld rising near 0.29 ns at ff and
+* 0.59 ns at ss, -40 C, 1.7 V. 6 fF on the second node holds it within 45 mV of the rails as
+* track_return1 switches. The second pfet is small for the same reason as in the hld feedback.
 XMtrackreturn1p track_return1 trk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMtrackreturn1n track_return1 trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCtrack_return1 track_return1 vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+XCtrack_return1 track_return1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMtrackreturn2p track_return track_return1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtrackreturn2n track_return track_return1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCtrack_return track_return vss sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XCtrack_return track_return vss sky130_fd_pr__cap_mim_m3_1 W=1.73 L=1.73
 
 * trke driver
 * The output stage drives both S2 gates (W = 26 each) and the line, about 140 fF, with
@@ -72,15 +75,21 @@ XMtrke2n trke trke_drive vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1
 * trk = NAND(trke_drive, not trke), so it rises with trke but falls only after trke has fallen
 * and passed the RC delay. That gives the 0.15 to 0.4 ns lead at the falling edge without
 * adding the same delay at the rising edge.
-* The poly resistor, about 3 kohm, and 8 fF slow the edge into the inverter, so that it throws
+* The poly resistor, about 2 kohm, and 5 fF slow the edge into the inverter, so that it throws
 * little channel charge on trke_late. Its strong pfet raises the switching point, so that
 * trke_late rises early enough to keep the lead within 0.4 ns at ss. With a weaker nfet the
 * pfet's charge pushed trke_late above vdd before the nfet pulled it down.
-XRlate trke trke_delayed vss sky130_fd_pr__res_high_po W=0.35 L=2.4
-XCtrke_delayed trke_delayed vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XRlate trke trke_delayed vss sky130_fd_pr__res_high_po W=0.35 L=1.4
+XCtrke_delayed trke_delayed vss sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58
 XMlatep trke_late trke_delayed vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMlaten trke_late trke_delayed vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XCtrke_late trke_late vss sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9
+* trke_late falls only as the slow ramp on trke_delayed passes the high switching point, and
+* over that ramp the weakening pfet let the Miller current lift trke_late 52 mV above vdd at
+* ss, -40 C, 1.9 V. A small nfet gated by track pulls it down at the start of the rising edge,
+* before the ramp. That edge of trke_late has no timing role, since trke_drive already holds
+* the NAND output high. In hold, track is low and the nfet is off.
+XMlateclear trke_late track vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trke_late drives the bottom nfet, since at the output its gate took the NAND's rising edge.
 * The stack node is then left floating when trke_late falls, and the bottom nfet's channel
 * charge took it 0.2 V below ground for the whole track phase. The keeper nfet ties it to
@@ -93,23 +102,25 @@ XMtrknandb trk_stage1 trke_late vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.
 XMtrknandc trk_stage1 trke_drive trk_nand_stack vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMtrknandd trk_nand_stack trke_late vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMkeeper trk_nand_stack track vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XCtrk_stage1 trk_stage1 vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1
-* The output stage drives the two bootstrap inputs and the line, about 160 fF, with edges
-* under 70 ps. Sharp trk edges keep the S1 gate discharge well ahead of hld. The middle pfet
-* is 3.5 um and the output pfet 28 um. With larger ones the output pfet's channel charge,
-* which it releases as trk_stage2 rises, pushed trk more than 50 mV above vdd. The wide
-* output nfet pulls trk down before much of that charge arrives.
-XMtrk2p trk_stage2 trk_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMtrk2n trk_stage2 trk_stage1 vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtrk3p trk trk_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=28 L=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XCtrk_stage1 trk_stage1 vss sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58
+* The output stage drives the two bootstrap inputs and the line, about 160 fF, at a set rate.
+* Its edges are 50 to 67 ps at ff and 70 to 85 ps at ss, -40 C, 1.7 V, against 36 to 40 ps at
+* ff with the first cut's 28/15 um stage, whose edges kicked the bootstrap's small nodes
+* past the rails. Slower edges delay the S1 gate discharge behind trk, and the hold gap below
+* keeps it ahead of hld at every corner. 5 fF on trk_stage1 keeps its fast NAND edges from
+* kicking trk_stage2 past the rails now that the middle stage is smaller.
+XMtrk2p trk_stage2 trk_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMtrk2n trk_stage2 trk_stage1 vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMtrk3p trk trk_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * hld driver
-* The output stage drives the 60 um S3 gate and the line, about 130 fF, with edges under
-* 135 ps at ss. 8 fF on the first stage's output keeps it within 50 mV as hold rises.
+* The output stage drives the 60 um S3 gate, both doubler capacitors and the line, about
+* 230 fF. 14 fF on the first stage's output sets the rate of hld, 96 to 82 ps at ff and
+* 155 to 128 ps at ss, -40 C, 1.7 V, and keeps hld_drive within 45 mV of vdd as hold rises.
 XMhld1p hld_drive hold vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMhld1n hld_drive hold vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XChld_drive hld_drive vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XChld_drive hld_drive vss sky130_fd_pr__cap_mim_m3_1 W=2.65 L=2.65
 XMhld2p hld hld_drive vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMhld2n hld hld_drive vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
