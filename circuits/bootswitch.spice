@@ -7,28 +7,28 @@
 XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 40 fF on trkb. Without it the trk edge kicks trkb above vdd through the overlap capacitance,
-* and M10's turn-off kicks mid below vss. With the 50 to 67 ps trk edges at ff, dropping it
-* still left trkb 65 to 85 mV above vdd.
+* and M10's turn-off kicks mid below vss. With trk edges slowed to 70 ps at ff, trkb still
+* went 65 to 85 mV above vdd without it.
 XCtrkb trkb vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
 * clock doubler
 * The cross-coupled pair keeps n1 and n2 between vdd and about 1.7 vdd, so M3 sees less than vdd
 * from gate to source. It starts from zero charge because each side conducts once its partner's
 * node rises.
-* M1, M2 and M3 share a p-well in a deep n-well, tied to vdd. Their gates reach 2 vdd over sources
-* at vdd, so with the body at vss a gate passing 2.5 V at turn-off sees over 1.95 V to the body.
+* M1, M2 and M3 share a p-well in a deep n-well, tied to vdd. Their gates reach 1.75 vdd over sources
+* at vdd, so with the body at vss a gate passing 2.5 V at turn-off would see over 1.95 V to the body.
 XM1 vdd n2 n1 vdd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 vdd n1 n2 vdd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 50 fF, ten times the M3 gate and M1/M2 junctions, so n2 reaches 1.85 vdd
+* 50 fF, ten times the M3 gate and M1/M2 junctions
 * C2 is kicked by hld rather than by the inverted trk. hld rises after the top plate has
 * recovered from the gate discharge and falls before trk rises. With the inverted trk, M3 saw
 * 2.56 V from gate to source at the first hold after power-up, when the top plate is still low.
 XC1 n1 trk sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XC2 n2 hld sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-* 12.5 fF from each pumped node to vss divides the pump step to about 0.7 vdd. With the full
+* 12.5 fF from each pumped node to vss divides the pump step to about 0.75 vdd. With the full
 * step, n1 rose a whole supply above n2 at each trk edge, and M1 and M2 saw 1.95 V from gate
-* to source at 1.9 V. M3 still has 0.5 V of overdrive at the end of the refill at ss, -40 C,
-* 1.7 V, so the boost and the start-up are unchanged.
+* to source at 1.9 V. At ss, -40 C, 1.7 V n2 still sits 1.26 V over the refilled top plate,
+* so the top plate reaches vdd, and the boost, R(S1) and the start-up are unchanged.
 XC1div n1 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 XC2div n2 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 
@@ -46,7 +46,7 @@ XM12 bottom release vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=
 XMreleasep release trk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreleasen release trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 20 fF keeps the trk edges from kicking release past the rails through the overlap capacitance.
-* Without it release went 70 mV past vdd with the present trk edges.
+* Without it release still went 70 mV past vdd with the present trk edges.
 XCrelease release vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 
 * 400 fF, more than five times the 70 fF on the gate node, so the gate reaches vin + 0.84 vdd
@@ -60,8 +60,8 @@ XM4 p gate top top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM5 p trk bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M6 parks p at vdd in hold. Without it M8 and M9 can latch with the gate near 0.85 V at ss, 85 C.
 XM6 p trk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 15 fF on p, which the trk edge otherwise kicks above vdd through M5 and M6. Without it the S1
-* gate fell 56 mV below vss as p fell, with the present trk edges.
+* 15 fF on p, which the trk edge otherwise kicks above vdd through M5 and M6. Without it p
+* fell fast enough to kick the floating S1 gate below vss, and M8 saw 1.956 V.
 XCp p vss sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
 XM9 p gate bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 in gate bottom vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

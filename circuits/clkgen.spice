@@ -29,8 +29,8 @@ XCtrack_stack track_stack vss sky130_fd_pr__cap_mim_m3_1 W=2.24 L=2.24
 
 * hld feedback delay
 * The MIM loads set the gap from hld falling to trk rising near 0.31 ns at ff and 0.59 ns at
-* ss, -40 C, 1.7 V. They are 7 % smaller than before the trk output stage was slowed, which
-* added 20 ps to that gap. The second pfet is
+* ss, -40 C, 1.7 V. They are smaller than in the first cut, since the slower trk rise adds to
+* that gap. The second pfet is
 * small, since hold_return rises while track is already low, and a larger one threw more
 * charge on hold_return as it turned off.
 XMholdreturn1p hold_return1 hld vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -43,7 +43,7 @@ XChold_return hold_return vss sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87
 * hold side of the latch
 * hold = NOR(clk, track_return), ordered as the track side. Its pfets stay at 2 um, since the
 * gap from trk falling to hld rising has room. The stack node takes the raw clock edge through
-* the top pfet, and 12 fF holds it within 45 mV of vdd (5 fF gave 52 mV at ss, -40 C, 1.9 V).
+* the top pfet, so it carries 12 fF. With 5 fF it rose 52 mV above vdd at ss, -40 C, 1.9 V.
 XMholdpa hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMholdpb hold track_return hold_stack vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMholdna hold clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -52,8 +52,9 @@ XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45
 
 * trk feedback delay
 * 8 fF on the first node sets the gap from trk falling to hld rising near 0.29 ns at ff and
-* 0.59 ns at ss, -40 C, 1.7 V. 6 fF on the second node holds it within 45 mV of the rails as
-* track_return1 switches. The second pfet is small for the same reason as in the hld feedback.
+* 0.59 ns at ss, -40 C, 1.7 V. 6 fF on the second node limits its kick as track_return1
+* switches. With 3.9 fF the hold latch's nfet saw 1.949 V at ff, -40 C, 1.9 V. The second pfet
+* is small for the same reason as in the hld feedback.
 XMtrackreturn1p track_return1 trk vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMtrackreturn1n track_return1 trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCtrack_return1 track_return1 vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
@@ -104,8 +105,8 @@ XMtrknandd trk_nand_stack trke_late vss vss sky130_fd_pr__nfet_01v8 W=2.4 L=0.15
 XMkeeper trk_nand_stack track vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XCtrk_stage1 trk_stage1 vss sky130_fd_pr__cap_mim_m3_1 W=1.58 L=1.58
 * The output stage drives the two bootstrap inputs and the line, about 160 fF, at a set rate.
-* Its edges are 50 to 67 ps at ff and 70 to 85 ps at ss, -40 C, 1.7 V, against 36 to 40 ps at
-* ff with the first cut's 28/15 um stage, whose edges kicked the bootstrap's small nodes
+* Its edges are 48 to 67 ps at ff, 1.9 V and 77 to 83 ps at ss, -40 C, 1.7 V, against 36 to
+* 40 ps at ff with the first cut's 28/15 um stage, whose edges kicked the bootstrap's small nodes
 * past the rails. Slower edges delay the S1 gate discharge behind trk, and the hold gap below
 * keeps it ahead of hld at every corner. 5 fF on trk_stage1 keeps its fast NAND edges from
 * kicking trk_stage2 past the rails now that the middle stage is smaller.
@@ -117,7 +118,7 @@ XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 
 * hld driver
 * The output stage drives the 60 um S3 gate, both doubler capacitors and the line, about
 * 230 fF. 14 fF on the first stage's output sets the rate of hld, 96 to 82 ps at ff and
-* 155 to 128 ps at ss, -40 C, 1.7 V, and keeps hld_drive within 45 mV of vdd as hold rises.
+* 155 to 128 ps at ss, -40 C, 1.7 V, and limits the kick on hld_drive as hold rises.
 XMhld1p hld_drive hold vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMhld1n hld_drive hold vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XChld_drive hld_drive vss sky130_fd_pr__cap_mim_m3_1 W=2.65 L=2.65

@@ -47,6 +47,22 @@ With these the stress bench gives 1.948 V at ff, -40 C and 1.9475 V at ff, 85 C,
 
 The deep n-well has to be drawn with the core.
 
+### Margin at the supply crossings
+
+The stress row allows 1.95 V on any 1.8 V device, and the stress_crossing row asks the same at 1.7 V and 1.9 V at every corner. The first cut met the five corners with 1.6 mV to spare, and at ss, -40 C and ss, 85 C with a 1.9 V supply M1 and M2 saw 1.9535 V and 1.9549 V from gate to source at the trk rising edge (`signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9`, and `--corner ss_hot`). C1 and C2 pumped n1 and n2 a whole supply above vdd, so at the edge, when n2 had not yet recovered from the fall of hld, n1 stood more than vdd above it.
+
+We now divide the pump step. A 12.5 fF MIM from each pumped node to vss, against the 50 fF pump capacitor, brings the step down to about 0.75 vdd. M1 and M2 dropped out of the worst devices at every corner, and at ss, -40 C, 1.7 V n2 still sits 1.26 V above the refilled top plate at the end of hold (`signoff sim signoff/musth.toml stress --corner ss_cold`), so the top plate reaches vdd. The bootswitch block bench with the sign-off header of ss, -40 C, 1.7 V in place of its `.lib` line gives 46.8 ohm at 0.6 V, a boost of 1.503 V and start-up in 2 cycles, the same as before the divider to 0.1 ohm and 1 mV. The plain bench at typical (`cd benches/blocks && ngspice -b bootswitch.sp`) gives 47.6 ohm at 0.6 V, an even part of -0.08 ohm, a change of 3.1 ohm over 0.4 to 0.8 V, a boost of 1.560 V and start-up in 2 cycles.
+
+The clock generator's trk edges are slower now (see "Margin at the supply crossings" under the clock generator), so we tried to drop the three MIM loads that guard the switch's small nodes. None could go.
+
+| Attempt | What failed | Cause |
+|---|---|---|
+| trk output stage at 10/5 um, edges of 70 to 120 ps, without the 40 fF on trkb, the 20 fF on release and the 15 fF on p | 1.9876 V on M10 at ff, -40 C, 1.9 V and 2.0125 V on M7 at ss, 85 C, 1.9 V (`signoff sim signoff/musth.toml stress --corner ff_cold --at vdd=1.9`, and `--corner ss_hot`) | trkb rose 65 to 85 mV above vdd at the trk rising edge. trkb fell before p did, so M10 let go of the S1 gate first, and the fall of p then kicked the floating gate 0.11 V below vss. |
+| final clock generator, without the 15 fF on p | 1.956 V on M8, M4 and M9 at ss, 85 C, 1.9 V | p falls faster and kicks the S1 gate below vss before M8 conducts |
+| final clock generator, without the 15 fF on p and the 20 fF on release | 1.971 V on M12 at ff, 85 C, 1.9 V | release went 70 mV above vdd at the trk rising edge |
+
+The last two were trial copies of the circuits, run as the stress deck with the sign-off header straight in ngspice, and were not committed. The three loads stay as they were.
+
 ## Follower
 
 ### pfet_01v8 has no headroom at 1.7 V, ss, -40 C
@@ -80,6 +96,78 @@ The generator is a cross-coupled NOR latch on clk, with the trk and hld outputs 
 | tuning at plain `.lib` corners missed the sign-off figures by 5 mV of overshoot and 40 ps of lead | the kit's corner sections use nominal MIM and poly, while sign-off swaps in the high and low parameter files | block runs use the sign-off corner header |
 
 The generator's devices now stay at or below 1.948 V at ff, 1.9 V. The reworked stages added delay, so trke falls 0.42 ns after clk at typical and 0.58 ns at ss, 85 C, later than the nominal 0.3 ns of the timing plan, and trke's slowest edge is 156 ps at ss, -40 C, since S2 grew to W = 26. The sampling instant only moves with it, and every gap and lead is inside its window at every corner.
+
+### Margin at the supply crossings
+
+After the pump divider in the bootstrap, the clock generator held the worst devices at 1.9 V. The stress bench (`signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9`) gave 1.9524 V on the trke_late inverter's nfet, and the hold-side latch pfet (xmholdpb) saw 1.9518 V. Each small node of the generator rose 35 to 52 mV above vdd or fell as far below vss at some edge.
+
+The cause is the same at every node. While a stage's input rises, its gate-drain capacitance carries a current into the output, which the pfet, still on but weakening, holds against the supply. The output sits above vdd by the pfet's resistance times that current, until the nfet takes over. A lone inverter driven by a ramp of 100 ps from 10 to 90 % at ff, -40 C, 1.9 V rose 36 mV above vdd into 20 fF and 24 mV with a 200 ps ramp, and skewing its pfet and nfet widths changed that little (trial decks, not committed). So each node's excess falls only with slower edges on its input or a heavier load of its own, and halving it needs edges about twice as slow on every stage. The feedback paths that set the gaps run through five to seven stages, and the gaps must stay within 0.2 to 0.6 ns over a 2:1 spread of delay between ff, -40 C, 1.9 V and ss, -40 C, 1.7 V. That leaves room to slow the stages by about 10 %, not by half.
+
+The changes below therefore slow the trk and hld outputs to a set rate and remove the largest excesses, and every device stays at or below 1.9467 V. The aim of 1.92 V, 30 mV of margin, was not reached.
+
+| Change | Reason |
+|---|---|
+| trk output stage 20/10 um (was 28/15) and middle stage 2.5/2.5 um (was 3.5/3) | trk edges of 48 to 67 ps at ff and 77 to 86 ps at ss, 1.7 V, against 36 to 40 ps at ff |
+| 14 fF on hld_drive (was 8 fF) | hld edges of 82 to 96 ps at ff, -40 C, 1.9 V and 128 to 155 ps at ss, -40 C, 1.7 V, and a smaller kick on hld_drive |
+| 1 um nfet from trke_late to vss, gated by track | trke_late rose 52 mV above vdd while the slow ramp on trke_delayed passed its inverter's high switching point. The nfet pulls it down first. That edge has no timing role. |
+| 12 fF on hold_stack, 10 fF on track_stack (were 5 fF each) | the raw clock and clock3 edges lifted the stack nodes 41 to 52 mV above vdd |
+| 5 fF on trk_stage1 (was 2 fF), 6 fF on track_return (was 3.9 fF) | their fast edges kicked trk_stage2 and the hold latch's nfet past the rails |
+| poly resistor 1.4 um long (was 2.4 um), 5 fF on trke_delayed (was 8 fF), 3.4 fF on hold_return1, 7 fF on hold_return, 8 fF on track_return1 | re-budget the lead and the gaps for the slower trk edges |
+
+| What failed | Cause | Run |
+|---|---|---|
+| trk output stage at 10/5 um and middle stage at 1.5/1.2 um: trk_stage2 went 46 mV above vdd and its nfet saw 1.9528 V at ss, -40 C, 1.9 V, and trk rose 0.614 ns after hld fell at ss, -40 C, 1.7 V | the small middle stage left trk_stage2 light and fast, and the slow trk rise lengthened the gap | `signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9` and the clkgen block bench with the sign-off header |
+| each line driven straight by a NOR of the clock and the delayed other line, with two-inverter feedback delays | the gaps shrank to 0.18 to 0.36 ns, but the S1 gate fell 10 to 55 ps after hld rose, and the delay inverters, kicked by the lines through the large feedback pfets, reached 2.02 V at ss, 85 C, 1.9 V | trial copy |
+| eight steps that each added 40 % to the MIM load of the three nodes with the largest excess | the largest excess fell from 54 to 43 mV, but the lead grew to 0.51 ns and the rising gap to 0.68 ns at ss, -40 C, 1.7 V | trial copies |
+| trke_late inverter at 4/2 um or 3/3 um in place of 8/1.6 um | trke_late still rose above vdd, and the inverter and the NAND's nfet reached 1.953 to 1.960 V. The lower switching point also moved the lead at ss, -40 C, 1.7 V to 0.415 ns. | trial copies |
+| a 2 um nfet on trke_late | it fought the 8 um pfet until trke_delayed rose, and the pfet saw 1.953 V | trial copy |
+
+Trial copies were run as the stress deck and the clkgen block bench with the sign-off header straight in ngspice, and were not committed.
+
+The clkgen block bench, with the sign-off header of each corner in place of its `.lib` line, gives the timing below in ns. The plain bench at typical (`cd benches/blocks && ngspice -b clkgen.sp`) gives a lead of 0.282 ns, gaps of 0.396 ns and 0.419 ns and a gate margin of 0.141 ns, with trk edges of 68 and 63 ps.
+
+| Corner, supply | trke lead | trk fall to hld rise | hld fall to trk rise | S1 gate low before hld | trk fall, rise (ps) | hld rise, fall (ps) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.282 | 0.396 | 0.419 | 0.141 | 68, 63 | 122, 110 |
+| tt, 27 C, 1.7 V | 0.310 | 0.438 | 0.463 | 0.162 | 72, 68 | 130, 117 |
+| tt, 27 C, 1.9 V | 0.261 | 0.362 | 0.384 | 0.124 | 64, 59 | 116, 106 |
+| ss, -40 C, 1.7 V | 0.384 | 0.589 | 0.594 | 0.240 | 77, 83 | 155, 128 |
+| ss, -40 C, 1.9 V | 0.311 | 0.462 | 0.470 | 0.179 | 67, 68 | 131, 112 |
+| ss, 85 C, 1.7 V | 0.373 | 0.556 | 0.578 | 0.212 | 86, 83 | 157, 148 |
+| ss, 85 C, 1.9 V | 0.315 | 0.462 | 0.482 | 0.162 | 77, 73 | 140, 134 |
+| ff, -40 C, 1.9 V | 0.212 | 0.291 | 0.311 | 0.097 | 55, 48 | 96, 82 |
+| ff, -40 C, 1.7 V | 0.253 | 0.354 | 0.376 | 0.128 | 62, 55 | 109, 91 |
+| ff, 85 C, 1.9 V | 0.226 | 0.296 | 0.325 | 0.084 | 67, 53 | 106, 108 |
+| ff, 85 C, 1.7 V | 0.260 | 0.346 | 0.379 | 0.109 | 73, 59 | 116, 117 |
+
+The stress bench then gives the figures below, each from `signoff sim signoff/musth.toml stress --corner C --at vdd=1.7,1.9` (and `--corner tt` for 1.8 V). The stress_crossing row is met at every corner.
+
+| Corner | vdd (V) | vmax (V) | Worst device | Start-up (cycles) |
+|---|---|---|---|---|
+| tt, 27 C | 1.7 | 1.7431 | vds of xclock.xmclockn | 2 |
+| tt, 27 C | 1.8 | 1.8432 | vds of xclock.xmtrke1n | 3 |
+| tt, 27 C | 1.9 | 1.9440 | vds of xclock.xmtrke1n | 3 |
+| ss, -40 C | 1.7 | 1.7495 | vds of xclock.xmtrknanda | 3 |
+| ss, -40 C | 1.9 | 1.9467 | vds of xclock.xmtrke1n | 3 |
+| ss, 85 C | 1.7 | 1.7426 | vgd of xcore.xs1n.xm7 | 3 |
+| ss, 85 C | 1.9 | 1.9446 | vds of xcore.xs1n.xm8 | 3 |
+| ff, -40 C | 1.7 | 1.7472 | vds of xclock.xmtrke1n | 3 |
+| ff, -40 C | 1.9 | 1.9463 | vds of xclock.xmtrke1n | 3 |
+| ff, 85 C | 1.7 | 1.7422 | vds of xcore.xs1n.xm8 | 3 |
+| ff, 85 C | 1.9 | 1.9436 | vgs of xcore.xs1n.xm12 | 3 |
+
+The whole-macro benches after the change, each from `signoff sim signoff/musth.toml BENCH --corner C`:
+
+| Bench | tt | ss, 85 C | ss, -40 C |
+|---|---|---|---|
+| sfdr (dBc) | 90.66 | 82.14 | 74.75 |
+| power (mW) | 1.869 | 1.778 | 1.695 |
+| trackbw (MHz) | 908.9 | 630.8 | 784.2 |
+| hold gain | 0.9205 | 0.9216 | 0.9293 |
+| right_min_v (V) | 0.345 | 0.339 | 0.330 |
+| source_margin_mv (mV) | 394.2 | 285.9 | 133.2 |
+
+At ss, -40 C the same sfdr and hold runs on the circuits before this change gave 75.09 dBc and 132.9 mV, so the change costs 0.3 dB of SFDR there and leaves the margin as it was.
 
 ## Bias
 
