@@ -62,7 +62,7 @@ XM5 p trk bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XM6 p trk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 15 fF on p, which the trk edge otherwise kicks above vdd through M5 and M6. Without it p
 * fell fast enough to kick the floating S1 gate below vss, and M8 saw 1.956 V.
-XCp p vss sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7
+XCp p vss sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 XM9 p gate bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 in gate bottom vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

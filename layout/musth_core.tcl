@@ -176,10 +176,15 @@ proc mim {name x y a} {
 set band 21.0
 # y and width of each net's track. vinp enters at the left edge and reaches S1 at the right end
 # of the band, so its track is wide; vdd carries the charge that refills the bootstrap capacitor.
+# Each track lies between nets that are quiet or move the same way at the clock edges. Beside trk,
+# hld dipped 70 mV below vss as trk fell and trkb rose 90 mV above vdd as trk rose, and beside p
+# and release, mid was kicked 90 mV below vss, in the extracted core at 1.9 V. trkb stays left of
+# the deep n-well and gate right of the bootstrap capacitor, so they share a height. Placed higher,
+# the release track, which crosses the deep n-well, shorted to its vdd ring at 19.2 um.
 array set track {
-    vss {4.5 0.8} in {6.25 2.0} out {8.5 1.8} trk {10.3 0.4} hld {11.1 0.4} vdd {12.1 0.8}
-    trkb {13.1 0.4} n1 {13.9 0.4} n2 {14.7 0.4} release {15.5 0.4} mid {16.3 0.4}
-    p {17.1 0.4} gate {17.9 0.4} top {18.7 0.4} bottom {19.5 0.4}
+    vss {4.5 0.8} in {6.25 2.0} out {8.5 1.8} mid {10.0 0.4} vdd {10.9 0.8} hld {11.9 0.4}
+    n2 {12.7 0.4} n1 {13.5 0.4} top {14.3 0.4} trk {15.1 0.4} bottom {15.9 0.4} p {16.7 0.4}
+    trkb {17.5 0.4} gate {17.5 0.4} release {18.3 0.4}
 }
 
 proc tracky {net} {
@@ -283,9 +288,11 @@ proc bootstrap {} {
     array unset ::reach
     boot_mim Ctrkb 4.5 trkb vss
     boot_mim Crelease 3.2 release vss
-    boot_mim Cp 2.7 p vss
+    boot_mim Cp 4.2 p vss
     boot_mim C1 5 n1 trk
     boot_mim C2 5 n2 hld
+    boot_mim C1div 2.5 n1 vss
+    boot_mim C2div 2.5 n2 vss
     boot_mos Minvp pfet_01v8 3 0.15 1 trkb trk vdd vdd
     boot_mos Minvn nfet_01v8 1.5 0.15 1 trkb trk vss vss
     boot_mos Mreleasep pfet_01v8 2 0.15 1 release trk vdd vdd
