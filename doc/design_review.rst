@@ -86,3 +86,83 @@ Three more cases were found by reading the plan and the specification. Each held
      - Offset after trim was checked only on typical-process parts.
      - Row offset_trimmed_process runs the ten samples at ss_cold, tt and ff_hot, each trimmed at 1.8 V and 27 C and then held over 1.7 to 1.9 V and -40 to 85 C.
      - worst 0.532 mV, at ss_cold.
+
+Repairs from the review of the first cut
+----------------------------------------
+
+The first cut met every transistor row on schematics at the five corners. A review of it, before the core was drawn, found the cases below, each measured on that design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - 1
+     - Device voltage at the crossing ss, -40 C, 1.9 V: 1.9524 V on M1 and M2 of both clock doublers at the trk rising edge and on the clock generator's trke_late inverter. The doubler's pumped nodes swung a whole supply above vdd, and 36 to 40 ps trk edges kicked the small nodes.
+     - serious
+     - STRESS_FIX
+     - STRESS_RESULT
+   * - 2
+     - Nothing showed that the bias block's two loops (the flipped voltage follower on vrst and the servo on its gate) are stable. A hand estimate gave about 40 degrees of phase margin in hold.
+     - serious
+     - The stability bench steps the load current of vrst by 1 uA and the servo's output by 0.2 uA, with the clock held in track and in hold, and ``musth/stability.py`` reads the overshoot. No change to the loops was needed.
+     - Row stability (at most 20%) at every corner: worst 11.3% on the schematic core and 12.5% on the extracted core, at ff_cold in track. ``tests/test_stability.py`` checks damped sines of known ratio of both signs, an overdamped step and garbled records.
+   * - 3
+     - Eight kit MIM capacitors in musth_core and bootswitch stood for wiring. Against a drawn core LVS fails by eight capacitors, or the extraction counts the wiring twice.
+     - serious
+     - Removed from the core's cells. The extraction supplies the wiring. The cells that stay schematic keep their wire loads.
+     - ``signoff run signoff/musth_core.toml``: LVS match.
+   * - 4
+     - The noise and hold benches reached into the core by schematic names, which do not exist in a flat extracted netlist. An inductor on the missing node ``xs1p.gate`` forced a new node, and the 2% gate check passed on it.
+     - serious
+     - The S1 gate is a port of the bootstrap, so the core names it gatep and gaten, and the layout labels both gates and the four plates. The noise bench reads R(S1) from a probe current of 100 uA into one left plate and out of the other, in the transient and in an operating point of its own. The hold bench reads the current sources' saturation voltage from bench replicas at the same terminal voltages. The stress scan counts the core's devices and fails when it finds none.
+     - The noise bench with its inductor moved back to ``xdut.xcore.xs1p.gate`` fails (gate_p_op 1.592 V against gate_p_tran 2.162 V at tt, 85 C). On the schematic the transient and operating point give 56.18 ohm for R(S1). ``tests/test_noise.py`` and ``tests/test_stress.py`` check the failures.
+   * - 5
+     - Trim range was 20.47 mV at ss_cold against 20 mV, and the noise 191.1 uV against 200 uV at ff, 85 C.
+     - moderate
+     - TRIM_FIX
+     - TRIM_RESULT
+
+Review of the core's layout plan
+--------------------------------
+
+Before drawing, the layout plan (doc/layout.md) was read against the specification and the as-built circuits by a reviewer with no part in the design, who reported only faults shown with a failing case. Each was fixed in the plan before the script was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - 1
+     - vdd only along the top edge and vss only along the bottom: the n-side current source would draw 430 uA through about 6 ohm of strap, 2.7 mV of source-gate voltage, about 4 mV of systematic offset and 0.8 mV of drift after trim, which a C-only extraction cannot see. The plan's shared vdd n-well for both current sources could not be drawn.
+     - moderate
+     - Mirrored supplies: a vdd rail against each half's current source, vss along the axis between the followers, one n-well for each current source.
+     - doc/layout.md, as drawn. Not measurable in sign-off, which extracts C only.
+   * - 2
+     - The right node had no margin against its 60 fF budget: about 43 fF in the schematic and about 17 fF of planned wiring.
+     - minor
+     - rightp on metal4 over its own leftp bus, S2 and the follower gate at the row's end.
+     - The extraction gives rightp 88 fF to leftp (in parallel with the hold capacitor), 13.8 fF to voutn and 30 fF to other nets, 13 fF over the budget. SFDR on the extracted core is 75.6 dBc at ss_cold. Open in the design notes.
+   * - 3
+     - The plate buses of the two halves differed by one capacitor pitch.
+     - minor
+     - The halves are one drawn cell placed twice, mirrored, and the shorter buses carry stubs.
+     - layout/musth_core.tcl
+   * - 4
+     - The schematic had one hold capacitor per side against four drawn units, 1.5% less capacitance.
+     - minor
+     - Four units per side in musth_core.spice.
+     - LVS match.
+   * - 5
+     - The end dummies' vss connection had to cross a plate bus.
+     - minor
+     - Both dummies reach vss along the axis.
+     - LVS match.
