@@ -3,11 +3,12 @@
 .subckt bias iref vbp vbn vbnc vrst vdd vss
 
 * Input cascode mirror
-* The resistor drop lifts the cascode gate, so the L = 1 device's drain sits near 0.3 V and the
-* DAC sinks copy it at 1 uA per um. Fingers of 1.67 um, near the DAC's 1.8 um.
-XRlift iref vbn vss sky130_fd_pr__res_high_po W=0.35 L=14
-XMin_cascode vbn iref in_foot vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
-XMin in_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
+* The resistor drop lifts the cascode gate, so the L = 3 device's drain sits 0.3 to 0.38 V up,
+* at least 80 mV above its saturation voltage, and the DAC sinks copy it at 2 uA per um. Fingers
+* of 0.83 um, near the DAC's 0.9 um, and the cascode at the DAC cascodes' 4 uA per um.
+XRlift iref vbn vss sky130_fd_pr__res_high_po W=0.35 L=17
+XMin_cascode vbn iref in_foot vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=11 ad=0.7909 as=0.7909 pd=8.9345 ps=8.9345
+XMin in_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=3 nf=12 ad=1.45 as=1.6917 pd=13.48 ps=15.7267
 * vbnc carries no DC current. The resistor keeps the DAC's switching off the input node.
 XRcascode iref vbnc vss sky130_fd_pr__res_high_po W=0.35 L=5
 
@@ -16,8 +17,8 @@ XRcascode iref vbnc vss sky130_fd_pr__res_high_po W=0.35 L=5
 * 2.7 pF of follower gates 10 uA settled too slowly to 0.5% of the follower current. The resistor
 * drops 0.4 V below the pfet's drain, so its drain sits near the followers' sources (0.5 to 0.7 V
 * below vdd) and channel-length modulation does not take 5% off their current.
-XMvbp_cascode vbp vbnc vbp_foot vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
-XMvbp_sink vbp_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=12 ad=2.8998 as=3.3831 pd=23.4798 ps=27.3931
+XMvbp_cascode vbp vbnc vbp_foot vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=11 ad=0.7909 as=0.7909 pd=8.9345 ps=8.9345
+XMvbp_sink vbp_foot vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=3 nf=12 ad=1.45 as=1.6917 pd=13.48 ps=15.7267
 XRvbp vbp_drain vbp vss sky130_fd_pr__res_high_po W=0.35 L=22
 XMvbp vbp_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
@@ -28,7 +29,7 @@ XMvbp vbp_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.
 * it carries the 1.3 uA of its sink, before vbp reaches its final value. Once running
 * the detector sits at vdd and the pull-down is off.
 XMvbp_detect detect vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMvbp_detect_sink detect vbn vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMvbp_detect_sink detect vbn vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMkick_p kick detect vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMkick_n kick detect vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * A stronger pull-down drives vbp below its final value while the detector turns. The followers
@@ -52,7 +53,7 @@ XRbottom tap vss vss sky130_fd_pr__res_high_po W=0.35 L=223
 * 1 uA per um, and vrst's accuracy rests on their match and on the servo's offset. Over the
 * corners vrst sits between 3 mV above and 15 mV below the tap.
 XMpredict vdd gate predict vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpredict_sink predict vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpredict_sink predict vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Servo amplifier
 * A single stage drives the gate, so no inner node winds up. The lvt pair keeps its tail out of

@@ -3,29 +3,33 @@
 .subckt trimdac voutp voutn trim5 trim4 trim3 trim2 trim1 trim0 vbn vbnc vdd vss
 
 * Sinks at vbn
-* L = 1 um and 1.8 um fingers, so each bit is a whole number of 1.8 uA units and
-* the full scale is 113.4 uA. That gives an LSB of 0.93 mV differential at
-* typical and at least 24.4 mV of range each way, the least at ss, -40 C. With
-* 1.6 um units the range there was 20.6 mV, under the 22 mV that leaves 10% for
-* follower gm.
+* Units of 0.9/3 um, so each bit is a whole number of 1.8 uA units and the full
+* scale is 113.4 uA. That gives an LSB of 0.93 mV differential at typical and at
+* least 23.9 mV of range each way, the least at ss, -40 C. With 1.6 uA units the
+* range there was 20.6 mV, under the 22 mV that leaves 10% for follower gm.
+* The long narrow unit runs near 0.22 V of saturation voltage, so its gm per uA
+* is half that of the 1.8/1 um unit, and so is its thermal noise in hold.
 * The kit scales its corner shift of threshold with total width, so at ss and
 * ff the LSB and MSB move by a few percent against each other (about 0.15 LSB
 * of DNL).
-XMsink0 foot0 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMsink1 foot1 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.6 L=1 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-XMsink2 foot2 vbn vss vss sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
-XMsink3 foot3 vbn vss vss sky130_fd_pr__nfet_01v8 W=14.4 L=1 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9
-XMsink4 foot4 vbn vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=1 nf=16 ad=4.176 as=4.698 pd=33.44 ps=37.62
-XMsink5 foot5 vbn vss vss sky130_fd_pr__nfet_01v8 W=57.6 L=1 nf=32 ad=8.352 as=8.874 pd=66.88 ps=71.06
+XMsink0 foot0 vbn vss vss sky130_fd_pr__nfet_01v8 W=0.9 L=3 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMsink1 foot1 vbn vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=3 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76
+XMsink2 foot2 vbn vss vss sky130_fd_pr__nfet_01v8 W=3.6 L=3 nf=4 ad=0.522 as=0.783 pd=4.76 ps=7.14
+XMsink3 foot3 vbn vss vss sky130_fd_pr__nfet_01v8 W=7.2 L=3 nf=8 ad=1.044 as=1.305 pd=9.52 ps=11.9
+XMsink4 foot4 vbn vss vss sky130_fd_pr__nfet_01v8 W=14.4 L=3 nf=16 ad=2.088 as=2.349 pd=19.04 ps=21.42
+XMsink5 foot5 vbn vss vss sky130_fd_pr__nfet_01v8 W=28.8 L=3 nf=32 ad=4.176 as=4.437 pd=38.08 ps=40.46
 
 * Cascodes at vbnc, same current density as the bias cascode, so each
-* sink drain sits at the bias diode's drain voltage.
-XMcascode0 steer0 vbnc foot0 vss sky130_fd_pr__nfet_01v8 W=1.8 L=0.5 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMcascode1 steer1 vbnc foot1 vss sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-XMcascode2 steer2 vbnc foot2 vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.5 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
-XMcascode3 steer3 vbnc foot3 vss sky130_fd_pr__nfet_01v8 W=14.4 L=0.5 nf=8 ad=2.088 as=2.61 pd=16.72 ps=20.9
-XMcascode4 steer4 vbnc foot4 vss sky130_fd_pr__nfet_01v8 W=28.8 L=0.5 nf=16 ad=4.176 as=4.698 pd=33.44 ps=37.62
-XMcascode5 steer5 vbnc foot5 vss sky130_fd_pr__nfet_01v8 W=57.6 L=0.5 nf=32 ad=8.352 as=8.874 pd=66.88 ps=71.06
+* sink drain sits at the bias diode's drain voltage. Above a few hundred MHz the
+* sink drain's capacitance passes the cascode's channel noise to the output, and
+* a quarter of the sink's width keeps both that capacitance and the cascode's gm
+* small.
+XMcascode0 steer0 vbnc foot0 vss sky130_fd_pr__nfet_01v8 W=0.45 L=0.5 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMcascode1 steer1 vbnc foot1 vss sky130_fd_pr__nfet_01v8 W=0.9 L=0.5 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96
+XMcascode2 steer2 vbnc foot2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=0.5 nf=4 ad=0.261 as=0.3915 pd=2.96 ps=4.44
+XMcascode3 steer3 vbnc foot3 vss sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=8 ad=0.522 as=0.6525 pd=5.92 ps=7.4
+XMcascode4 steer4 vbnc foot4 vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.5 nf=16 ad=1.044 as=1.1745 pd=11.84 ps=13.32
+XMcascode5 steer5 vbnc foot5 vss sky130_fd_pr__nfet_01v8 W=14.4 L=0.5 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
 
 * Steering pairs
 * About 0.14 um per uA, with the gate at vdd, drops at most 40 mV at 0.65 V out,

@@ -8,11 +8,12 @@ Vbench bench 0 {vdd}
 
 * Bias
 * The resistor lifts vbnc above vbn so that the diode's drain sits near the
-* sinks' drains. Fingers of 1.8 um at 1 uA per um, as in the DAC's sinks.
+* sinks' drains, with the bias block's lift. Units of 0.9/3 um at 1.8 uA and
+* cascodes of 0.45/0.5 um, as in the DAC.
 Ireference bench vbnc 9u
-XRbias vbnc vbn 0 sky130_fd_pr__res_high_po w=0.35 l=33
-XMbias_cascode vbn vbnc bias_foot 0 sky130_fd_pr__nfet_01v8 W=9 L=0.5 nf=5 ad=1.566 as=1.566 pd=12.54 ps=12.54
-XMbias_diode bias_foot vbn 0 0 sky130_fd_pr__nfet_01v8 W=9 L=1 nf=5 ad=1.566 as=1.566 pd=12.54 ps=12.54
+XRbias vbnc vbn 0 sky130_fd_pr__res_high_po w=0.35 l=38
+XMbias_cascode vbn vbnc bias_foot 0 sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 nf=5 ad=0.3915 as=0.3915 pd=4.44 ps=4.44
+XMbias_diode bias_foot vbn 0 0 sky130_fd_pr__nfet_01v8 W=4.5 L=3 nf=5 ad=0.783 as=0.783 pd=7.14 ps=7.14
 
 * Outputs held by sources, with ammeters per side
 Vhold hold 0 1.0
