@@ -3,7 +3,7 @@
 .subckt bias iref vbp vbn vbnc vrst vdd vss
 
 * Input cascode mirror
-* The resistor drop lifts the cascode gate, so the L = 3 device's drain sits 0.3 to 0.38 V up,
+* The resistor drop lifts the cascode gate, so the L = 3 device's drain sits 0.29 to 0.38 V up,
 * at least 80 mV above its saturation voltage, and the DAC sinks copy it at 2 uA per um. Fingers
 * of 0.83 um, near the DAC's 0.9 um, and the cascode at the DAC cascodes' 4 uA per um.
 XRlift iref vbn vss sky130_fd_pr__res_high_po W=0.35 L=17
@@ -39,41 +39,49 @@ XMkick vbp kick vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 
 * Reference for the reset level
 * An nfet diode near its zero temperature coefficient current (about 12 uA per square) moves
-* 6% over the corners. The divider takes 0.52 of it, 0.45 V at typical. The diode is short
-* so that its 0.06 pF settles with the rest of the reference.
+* 6% over the corners. The divider takes 0.55 of it, 0.49 V at typical, and the replica and
+* servo below take 32 to 42 mV off that. The diode is short so that its 0.06 pF settles with the
+* rest of the reference.
 XMztc_source ztc vbp vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMztc ztc ztc vss vss sky130_fd_pr__nfet_01v8 W=2.5 L=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRtop ztc tap vss sky130_fd_pr__res_high_po W=0.35 L=207
-XRbottom tap vss vss sky130_fd_pr__res_high_po W=0.35 L=223
+XRtop ztc tap vss sky130_fd_pr__res_high_po W=0.35 L=193
+XRbottom tap vss vss sky130_fd_pr__res_high_po W=0.35 L=237
 
 * Follower replica
 * The servo compares the tap with this copy of the output follower instead of vrst itself. The
 * copy follows the gate at once, so the servo does not wind up while 7.4 pF of vrst catch up
 * with the gate, and it does not see the switched load. The copy runs at the output follower's
-* 1 uA per um, and vrst's accuracy rests on their match and on the servo's offset. Over the
-* corners vrst sits between 3 mV above and 15 mV below the tap.
-XMpredict vdd gate predict vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 uA per square, and vrst's accuracy rests on their match and on the servo's offset. At
+* L = 1 its area is four times that of a 2/0.5 copy, and its threshold sits 28 mV below the
+* follower's at every corner, within 1.5 mV.
+XMpredict vdd gate predict vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpredict_sink predict vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Servo amplifier
 * A single stage drives the gate, so no inner node winds up. The lvt pair keeps its tail out of
 * triode at 1.7 V, ss, -40 C with inputs at 0.45 V. Bodies are tied to the tail.
-XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsense sense_drain predict tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMref ref_drain tap tail tail sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsense_diode sense_drain sense_drain vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMref_diode ref_drain ref_drain vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sizes set vrst's spread under mismatch. The pair's gm is close to that of the tail, the
+* gate's source and the diodes, so each of their threshold errors moves vrst 1.6 to 2.2 times over.
+* The tail and the gate's source run at L = 1 with three times the width of L = 0.5 for the same
+* current, the pair at W = 8 and the diodes and the sink at twice the width.
+XMtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XMsense sense_drain predict tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMref ref_drain tap tail tail sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMsense_diode sense_drain sense_drain vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref_diode ref_drain ref_drain vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The gate's source is twice the tail and its sink four times one half, in the same fingers, so
-* the two balance with the pair balanced. L = 1 keeps the mirror's gates at 40 fF; at L = 2 the
-* sink lagged the pair by 20 ns.
-XMgate_source gate vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMgate_sink gate ref_drain vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* the two balance with the pair balanced. At start-up the pair's half of the tail charges the
+* mirror's gates while the source already lifts the gate. At L = 2, or with a wider pair, the
+* sink came too late and start-up took five or more cycles.
+XMgate_source gate vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMgate_sink gate ref_drain vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * Gate capacitors
-* The ramp of vdd lifts the gate through 0.18 pF to about 1.1 V, near its final 1.13 to 1.26 V,
-* so the servo starts close to its end point. With the 0.05 pF to ground, the follower gates'
-* 0.1 pF and the servo's 6 uA the gate slews at about 20 mV per ns.
-XCgate_supply gate vdd sky130_fd_pr__cap_mim_m3_1 W=9.5 L=9.5
-XCgate gate vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* The ramp of vdd lifts the gate through 0.27 pF to 1.1 to 1.2 V, near its final 1.13 to 1.26 V,
+* so the servo starts close to its end point. With the 0.074 pF to ground, the follower gates'
+* 0.1 pF and the servo's 6 uA the gate slews at about 14 mV per ns. Against the larger mirror
+* these keep the servo's crossing well below the mirror's pole.
+XCgate_supply gate vdd sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6
+XCgate gate vss sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1
 
 * Output stage, a flipped voltage follower with a push device
 * Mfollow carries the fixed 20 uA of its source, so vrst sits one gate-source voltage below the gate

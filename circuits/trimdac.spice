@@ -32,8 +32,8 @@ XMcascode4 steer4 vbnc foot4 vss sky130_fd_pr__nfet_01v8 W=7.2 L=0.5 nf=16 ad=1.
 XMcascode5 steer5 vbnc foot5 vss sky130_fd_pr__nfet_01v8 W=14.4 L=0.5 nf=32 ad=2.088 as=2.2185 pd=23.68 ps=25.16
 
 * Steering pairs
-* About 0.14 um per uA, with the gate at vdd, drops at most 40 mV at 0.65 V out,
-* while the cascode still has 0.3 V across it.
+* About 0.14 um per uA, with the gate at vdd, drops at most 25 mV at 0.65 V out,
+* while the cascode keeps at least 0.25 V across it, 85 mV over saturation.
 XMsteerp0 voutp trim0 steer0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsteern0 voutn complement0 steer0 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsteerp1 voutp trim1 steer1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -134,9 +134,62 @@ The row asks for at most 20%, and the worst is 11.32% at ff_cold in track, so th
 
 In hold the operating point leaves the right plates near 0 V instead of vrst minus the held input. S2 is off then, so this does not load vrst. At ff_hot vrst sits at 0.4396 V with the clock held, 0.4 mV under the 0.44 V that the block aims for. That is the block's level before this bench, and no change here moved it.
 
+### Reset level under mismatch
+
+The rows source_margin_mismatch and right_plate_mismatch take ten mismatch samples at ss_cold, where the followers' current sources have the least room. The held right plates and the follower outputs sit one for one on vrst, so every millivolt that mismatch adds to vrst comes off the source margin. Before this work, `signoff sim signoff/musth.toml hold --corner ss_cold --samples 10` gave a source margin of 118.6 to 186.7 mV (sigma 19.8 mV), against 132.7 mV for the nominal part, and a lowest right plate of 0.279 to 0.347 V (sigma 20 mV).
+
+To find the terms we took the operating point of the bias block alone at ss, -40 C and 1.7 V, put a 1 mV source in series with the gate of each device in turn, and multiplied each shift of vrst by the kit's threshold sigma for that device (3.36 mV um for nfet_01v8 with the kit's small-size factors, 5.86 mV um for pfet_01v8, 10.9 mV um for pfet_01v8_lvt). The terms add up to 18.0 mV, close to the spread of the samples. The largest were not the pair or the replica.
+
+| Device | Before | vrst per mV before | sigma on vrst before (mV) | Now | sigma on vrst now (mV) |
+|---|---|---|---|---|---|
+| Mtail | 2/0.5 | 1.59 | 9.3 | 6/1 | 3.9 |
+| Mref_diode | 1/1 | 2.04 | 9.2 | 2/1 | 6.1 |
+| Mgate_source | 4/0.5 | 1.60 | 6.6 | 12/1 | 2.8 |
+| Mref, Msense (lvt), each | 4/1 | 0.98 | 5.3 | 8/1 | 3.7 |
+| Mgate_sink | 4/1 | 2.04 | 3.8 | 8/1 | 2.8 |
+| Mztc_source | 10/0.5 | 1.34 | 3.5 | 10/0.5 | 3.7 |
+| Mpredict | 2/0.5 | 0.81 | 3.5 | 4/1 | 1.5 |
+| Mpredict_sink | 2/1 | 0.70 | 2.0 | 1/3 | 0.8 |
+| Min | 20/1 | 1.68 | 1.3 | 10/3 | 0.5 |
+| all devices | | | 18.0 | | 10.9 |
+
+The servo's gate balances a fixed current from vbp against four times the current of the reference side of the pair. An error in the tail, the gate's source, the reference diode or the gate's sink upsets that balance, and the pair can only answer with its own gm, which at 1.3 uA a side is close to theirs. So each of them moves vrst 1.6 to 2.2 times its own threshold error. The tail and the gate's source now run at L = 1. At the same W/L an L = 2 tail carried 1.3 uA instead of 2.9 uA from the L = 0.5 vbp diode, so L = 1 takes three times the width for the same current. The pair is twice as wide, and so are the diodes and the sink. The replica runs at the output follower's current per square with four times its old area. Its threshold sits 28 mV below the follower's at every corner (within 1.5 mV), so the divider moved from 207/223 to 193/237 um. The L = 3 mirror of the trim DAC work below lowered Mpredict_sink and Min. The gate capacitors grew by half (0.27 pF to vdd, 0.074 pF to ground), which keeps the servo's crossing well below the pole of the larger mirror.
+
+The start-up row bounds the servo's devices. During the supply ramp vbp, the tail and the gate's source come up together, and half of the tail then has to charge the mirror's gates while the gate's source already lifts the gate. A larger mirror or a wider pair makes that phase longer and the gate overshoots. The attempts that did not go into the block:
+
+| What failed | Cause | Run |
+|---|---|---|
+| Tail and gate's source L = 1, pair 16/1, diodes 2/2, sink 8/2: servo overshoot 19.8 to 50.1%, start-up 6 to 8 cycles | the mirror's pole came down to the servo's crossing, and the mirror's gates took 20 ns to charge while the gate rose 0.25 V past its final value | `signoff sim signoff/musth.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, and `stress` at the same corners |
+| Tail 18/2 and gate's source 36/2: 1.952 V on the bootstrap's M8 and M4 at ff_hot | 102 um2 more gate on vbp slowed vbp, the follower outputs rose during the first hold, and the floating right plates rose with them to 1.39 V | `signoff sim signoff/musth.toml stress --corner ff_hot` |
+| Diodes 1/2 and sink 4/2, with the present gate capacitors: start-up 5 cycles at ss_hot and ff_hot | the mirror's gates charged too slowly, as above | `signoff sim signoff/musth.toml stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+| Pair 16/1 with the present gate capacitors: start-up 5 cycles at tt, ss_hot and ff_hot | more capacitance on the tail and on the replica's output | the same stress run |
+| A 20 fF capacitor from vdd to the mirror's gates, to charge them with the ramp: servo overshoot 17.2% at ff_cold and 18.5% at ss_cold, start-up 5 cycles at ss_hot | the capacitor lowered the mirror's pole, and the charge it gave was not right at every corner | `stability --corner ff_cold,ss_cold` and `stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+| Twice the gate capacitance with the 1/2 diodes: start-up 5 cycles at ss_cold and ss_hot, though the overshoot fell to 2% | the servo's crossing fell by half, and it settled more slowly from the gate's overshoot | `stress --corner ss_hot,ss_cold` and `stability --corner ff_cold,ss_hot` |
+| A 50 kohm delay in the gate of the gate's source: start-up 5 to 7 cycles | the source lagged the sink by the delay, so the gate settled later instead of sooner | the same stress run |
+| The gate's source as a mirror of the sense side, so the tail drops out: 10.3 mV sigma, but overshoot 19.2% at ff_hot and start-up 5 cycles at ss_cold and ss_hot | two more poles in the sense path | `stability` and `stress` at the five corners |
+| A lower kick, 0.22 pF to vdd and 0.12 pF to ground: start-up 5 cycles at ss_hot | the gate started further below its final value at ss_hot | `stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+
+The figures of the block as it stands:
+
+| Figure | Before | Now | Run |
+|---|---|---|---|
+| source margin, nominal part at ss_cold | 132.7 mV | 136.0 mV | `signoff sim signoff/musth.toml hold --corner ss_cold --samples 10` |
+| source margin, ten samples at ss_cold | 118.6 to 186.7 mV, sigma 19.8 mV | 123.1 to 173.6 mV, sigma 14.9 mV, least at sample 8 | the same run |
+| lowest right plate, ten samples | 0.279 to 0.347 V, sigma 20 mV | 0.296 to 0.342 V, sigma 14.1 mV | the same run |
+| vrst with the clock held | 0.4396 to 0.4598 V | 0.4411 to 0.4584 V | `signoff sim signoff/musth.toml stability --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+| largest overshoot | 11.35% at ff_cold | 7.1% at ff_cold | the same run |
+| start-up | 3 cycles at every corner | 3 at tt, 4 at the other corners | `signoff sim signoff/musth.toml stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` |
+| largest device voltage | 1.9485 V at ff_cold | 1.9495 V at ff_cold, in the clock generator's xmlaten at 26.5 ns | the same run |
+| block current | 95.3 to 95.7 uA at tt, 97.4 uA at most | 93.2 to 96.0 uA over the five corners | `benches/blocks/bias.sp` with its `.lib` line replaced by the sign-off header of each corner |
+| recovery after the plates reconnect | within 10.5 ns | within 10.4 ns | the same block runs |
+| SFDR at ss_cold | 76.57 dBc | 75.17 dBc | `signoff sim signoff/musth.toml sfdr --corner ss_cold,ff_hot`, 89.33 dBc at ff_hot |
+| track bandwidth at ss_hot | 615.5 MHz | 619.1 MHz | `signoff sim signoff/musth.toml trackbw --corner ss_hot` |
+
+Start-up now takes four cycles at four corners, the limit of the row. At the fourth read the held outputs are within 0.47 mV of settled at every corner, so the row holds with about half of its 1 mV band. vrst's estimate of 10.9 mV sigma is still the largest part of the margin's spread. The reference diode and the gate's sink (6.1 and 2.8 mV), the pair (3.7 and 3.8 mV), the tail (3.9 mV) and Mztc_source (3.7 mV) are what is left, and the first two cannot grow without slowing start-up.
+
 ## Trim DAC
 
-The DAC sinks current from both follower outputs through six binary-weighted cascoded sinks at vbn and vbnc. Each bit steers its current to voutp when set and to voutn when clear, so a higher code lowers voutp minus voutn. The sinks copy the bias block's input mirror at 1 uA per um of width, with L = 1 um, in fingers of one unit each.
+The DAC sinks current from both follower outputs through six binary-weighted cascoded sinks at vbn and vbnc. Each bit steers its current to voutp when set and to voutn when clear, so a higher code lowers voutp minus voutn. The sinks copy the bias block's input mirror at 2 uA per um of width, with L = 3 um, in fingers of one unit each.
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -170,6 +223,37 @@ The DAC takes its current from the followers, so the supply current does not cha
 | DAC current and bias block current at typical | | 114.3 uA and 95.3 to 95.7 uA | `ngspice -b bias.sp` in benches/blocks |
 
 The noise row keeps 5 uV of its 200 uV, the least margin among the rows that this change moves. The steering pairs were not resized. At 0.14 um per uA they drop at most 30 mV at 0.65 V out, from the block bench run by hand at code 63 with the ss section at -40 C and 1.7 V. At typical `benches/blocks/trimdac.sp` gives 113.5 uA in all, with every sink within 0.054% of its current at 1.0 V from 0.65 to 1.6 V out.
+
+### Hold noise
+
+After the full scale went to 113.4 uA, `signoff sim signoff/musth.toml noise --corner ff_cold` gave 195.0 uV, 75.0 uV of it from the DAC. Nearly all of the DAC's part is thermal noise of the sinks and cascodes at high frequency, not flicker noise. The sinks now use units of 0.9/3 um, which run near 0.22 V of saturation voltage, and the cascodes units of 0.45/0.5 um. At ff, 85 C the MSB sink's gm is 430 uS against 843 uS for the old 1.8/1 unit, from the block bench with the ff header. Everything that copies vbn moved with the sinks, so the mirror ratios stay exact: Min and Mvbp_sink are 10/3 um, Mpredict_sink 1/3 um and Mvbp_detect_sink 0.6/3 um (1.2 to 1.4 uA), and the bias cascodes 5/0.5 um. The lift resistor went from L = 14 to L = 17, which keeps Min's drain at least 80 mV above its saturation voltage at every corner. The block bench, `benches/blocks/trimdac.sp`, has the same units and lift.
+
+| Step | DAC (uV) | Noise at ff, 85 C (uV) | What it showed |
+|---|---|---|---|
+| before | 75.0 | 195.0 | |
+| sinks 1.8/2 um | 71.9 | 193.6 | at the same width the unit's gm fell by little |
+| sinks 0.9/2 um | 66.1 | 191.5 | the cascodes now gave 37 uV, since above a few hundred MHz the sink drain's capacitance passes their channel noise |
+| cascodes at L = 1 | 74.2 | 194.5 | failed, twice the capacitance passed more of the cascodes' noise than their lower gm saved |
+| cascodes 0.9/0.5 um | 62.3 | 190.8 | |
+| cascodes 0.45/0.5 um | 59.1 | 190.1 | |
+| sinks 0.9/3 um | 55.6 | 189.0 | |
+| lift at L = 17 | 56.5 | 189.3 | the design as it stands |
+| sinks 0.9/4 um | 53.1 | 188.3 | failed, start-up took 5 cycles at ss_hot because vbn carried more gate (`signoff sim signoff/musth.toml stress --corner ss_cold,ss_hot`) |
+
+Each step was run with `signoff sim signoff/musth.toml noise --corner ff_cold`, which runs at 85 C. ff_cold and ff_hot give the same figure there, since both are ff at 1.9 V. The first bias cascodes at 5 um in 12 fingers fell under the kit's least width of 0.42 um and ngspice found no model, so they have 11 fingers. Of the 56.5 uV the sinks give 48.0, the cascodes 28.1 and the steering pairs 9.4 uV.
+
+The other figures after the change:
+
+| Figure | Value | Run |
+|---|---|---|
+| noise at ff, 85 C | 189.3 uV | `signoff sim signoff/musth.toml noise --corner ff_cold,ff_hot` |
+| trim range | 23.91 mV at ss_cold to 32.37 mV at ff_hot (24.39 mV at ss_cold before) | `signoff sim signoff/musth.toml trimrange --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` |
+| trim range, ten samples at ss_cold | 23.02 to 24.91 mV | `signoff sim signoff/musth.toml trimrange --corner ss_cold --samples 10` |
+| offset after trim, three samples at typical | 0.37 to 0.52 mV | `signoff sim signoff/musth.toml trim --corner tt --samples 3` |
+| power at typical | 1.859 mW | `signoff sim signoff/musth.toml sfdr --corner tt`, with 87.9 dBc SFDR |
+| output at which the DAC loses 1% of its current | 0.30 to 0.42 V, the highest at ss_hot, against 0.65 V at the lowest output | `benches/blocks/trimdac.sp` with the sign-off header of each corner |
+| sink current from 0.65 to 1.6 V out, against 1.0 V | within 0.023% (ss_cold) to 0.096% (ff_hot) | the same block runs |
+| DNL | at most 0.18 LSB, at ff_cold | the same block runs |
 
 ## Crossings
 
