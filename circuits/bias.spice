@@ -77,11 +77,12 @@ XMgate_source gate vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 nf=4 ad=1.74 as=
 XMgate_sink gate ref_drain vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * Gate capacitors
 * The ramp of vdd lifts the gate through 0.27 pF to 1.1 to 1.2 V, near its final 1.13 to 1.26 V,
-* so the servo starts close to its end point. With the 0.074 pF to ground, the follower gates'
-* 0.1 pF and the servo's 6 uA the gate slews at about 14 mV per ns. Against the larger mirror
-* these keep the servo's crossing well below the mirror's pole.
+* so the servo starts close to its end point. With the 0.035 pF to ground, the follower gates'
+* 0.1 pF and the servo's 6 uA the gate slews at about 15 mV per ns. Against the larger mirror
+* these keep the servo's crossing well below the mirror's pole. With 0.074 pF to ground the held
+* outputs of the extracted core were still 1.01 mV from settled at the fourth read at ss_hot.
 XCgate_supply gate vdd sky130_fd_pr__cap_mim_m3_1 W=11.6 L=11.6
-XCgate gate vss sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1
+XCgate gate vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
 * Output stage, a flipped voltage follower with a push device
 * Mfollow carries the fixed 20 uA of its source, so vrst sits one gate-source voltage below the gate
