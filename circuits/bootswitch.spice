@@ -3,9 +3,12 @@
 .subckt bootswitch in out gate trk hld vdd vss
 
 * clock inverter
-* Drives M10 and M12 with edges near 100 ps.
+* trkb rises in 0.19 to 0.37 ns as trk falls and turns M10 on. The weak nfet lets it fall over
+* 0.33 to 0.84 ns as trk rises, so that M10 still holds the S1 gate while p falls and M8 takes over.
+* At W = 1.5 M10 let go first, the fall of p pulled the floating gate 59 mV below vss, and M7 saw
+* 1.963 V at ss, -40 C, 1.9 V. The longer overlap with M8 costs about 7 mV of boost there.
 XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 40 fF on trkb. Without it the trk edge kicks trkb above vdd through the overlap capacitance,
 * and M10's turn-off kicks mid below vss. With trk edges slowed to 70 ps at ff, trkb still
 * went 65 to 85 mV above vdd without it.
@@ -60,8 +63,8 @@ XM4 p gate top top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM5 p trk bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M6 parks p at vdd in hold. Without it M8 and M9 can latch with the gate near 0.85 V at ss, 85 C.
 XM6 p trk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 15 fF on p, which the trk edge otherwise kicks above vdd through M5 and M6. Without it p
-* fell fast enough to kick the floating S1 gate below vss, and M8 saw 1.956 V.
+* 35 fF on p holds the kick of the trk edge through the overlap of M5 and M6 to 14 mV above vdd
+* at 1.9 V. With 15 fF p rose 21 mV above vdd.
 XCp p vss sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 XM9 p gate bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 in gate bottom vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -181,6 +181,9 @@ set band 21.0
 # and release, mid was kicked 90 mV below vss, in the extracted core at 1.9 V. trkb stays left of
 # the deep n-well and gate right of the bootstrap capacitor, so they share a height. Placed higher,
 # the release track, which crosses the deep n-well, shorted to its vdd ring at 19.2 um.
+# Cp and M6 stand next to the gate drive, so the p track is short. Run from the left end, p took
+# 4 fF from trk and 3.9 fF from trkb and rose 60 mV above vdd as trk rose. A vss shield fills the
+# p row to the left of the p track, since across the empty row trk took 1.9 fF from trkb.
 array set track {
     vss {4.5 0.8} in {6.25 2.0} out {8.5 1.8} mid {10.0 0.4} vdd {10.9 0.8} hld {11.9 0.4}
     n2 {12.7 0.4} n1 {13.5 0.4} top {14.3 0.4} trk {15.1 0.4} bottom {15.9 0.4} p {16.7 0.4}
@@ -288,22 +291,22 @@ proc bootstrap {} {
     array unset ::reach
     boot_mim Ctrkb 4.5 trkb vss
     boot_mim Crelease 3.2 release vss
-    boot_mim Cp 4.2 p vss
     boot_mim C1 5 n1 trk
     boot_mim C2 5 n2 hld
     boot_mim C1div 2.5 n1 vss
     boot_mim C2div 2.5 n2 vss
     boot_mos Minvp pfet_01v8 3 0.15 1 trkb trk vdd vdd
-    boot_mos Minvn nfet_01v8 1.5 0.15 1 trkb trk vss vss
+    boot_mos Minvn nfet_01v8 0.5 0.15 1 trkb trk vss vss
     boot_mos Mreleasep pfet_01v8 2 0.15 1 release trk vdd vdd
     boot_mos Mreleasen nfet_01v8 0.42 0.5 1 release trk vss vss
     boot_mos M10 nfet_01v8 2 0.15 1 mid trkb vss vss
-    boot_mos M6 pfet_01v8 1 0.15 1 p trk vdd vdd
     boot_deep_well [list \
         [list M1 nfet_01v8 1 0.15 1 vdd n2 n1 vdd] \
         [list M2 nfet_01v8 1 0.15 1 vdd n1 n2 vdd] \
         [list M3 nfet_01v8 2 0.15 1 vdd n2 top vdd]]
     boot_mim Cboot 14 top bottom
+    boot_mim Cp 4.2 p vss
+    boot_mos M6 pfet_01v8 1 0.15 1 p trk vdd vdd
     boot_mos M12 nfet_01v8 6 0.15 2 bottom release vss vss
     boot_mos M5 nfet_01v8 1 0.15 1 p trk bottom vss
     boot_mos M9 nfet_01v8 1 0.15 1 p gate bottom vss
@@ -357,6 +360,12 @@ foreach {net x} $left_columns {lappend reach($net) $x}
 lappend reach(out) [expr {$row_x - 6.8}]
 lappend reach(hld) $s3_gate_x
 tracks
+
+# vss shield in the p row from the vss column to the p track
+set y [tracky p]
+set x [dict get $left_columns vss]
+rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {[tcl::mathfunc::min {*}$reach(p)] - 0.7}] [expr {$y + 0.2}]
+stack $x $y 2 3
 
 # S3 gate: the hld track drops to the top gate strip of S3, which the top cell draws.
 set s3_gate_y [expr {2.5 + 0.16 + 0.19}]
