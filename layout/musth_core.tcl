@@ -296,7 +296,7 @@ proc bootstrap {} {
     boot_mim C1div 2.5 n1 vss
     boot_mim C2div 2.5 n2 vss
     boot_mos Minvp pfet_01v8 3 0.15 1 trkb trk vdd vdd
-    boot_mos Minvn nfet_01v8 0.5 0.15 1 trkb trk vss vss
+    boot_mos Minvn nfet_01v8 0.7 0.15 1 trkb trk vss vss
     boot_mos Mreleasep pfet_01v8 2 0.15 1 release trk vdd vdd
     boot_mos Mreleasen nfet_01v8 0.42 0.5 1 release trk vss vss
     boot_mos M10 nfet_01v8 2 0.15 1 mid trkb vss vss
