@@ -6,8 +6,8 @@
 * trkb rises in 0.19 to 0.37 ns as trk falls and turns M10 on. The weak nfet lets it fall over
 * 0.22 to 0.57 ns as trk rises, so that M10 still holds the S1 gate while p falls and M8 takes over.
 * At W = 1.5 M10 let go first, the fall of p pulled the floating gate 59 mV below vss, and M7 saw
-* 1.963 V at ss, -40 C, 1.9 V. At W = 0.5 M10 fought M8 for longer and took 40 mV of boost at
-* typical, against 2 mV at W = 0.7.
+* 1.963 V at ss, -40 C, 1.9 V. At W = 0.5 M10 fought M8 for longer and the boost at typical fell
+* by 23 mV, against 2 mV at W = 0.7.
 XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * 40 fF on trkb. Without it the trk edge kicks trkb above vdd through the overlap capacitance,

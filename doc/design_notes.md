@@ -63,6 +63,65 @@ The clock generator's trk edges are slower now (see "Margin at the supply crossi
 
 The last two were trial copies of the circuits, run as the stress deck with the sign-off header straight in ngspice, and were not committed. The three loads stay as they were.
 
+### Margin on the extracted core
+
+Once every bench simulated the extracted core, the stress rows missed at 1.9 V. `make core && signoff sim signoff/musth.toml stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.7,1.9 -j 3` gave 1.9553 V at tt, 1.9630 V at ss_cold, 1.9554 V at ss_hot, 1.9595 V at ff_cold and 1.9571 V at ff_hot with a 1.9 V supply, and 1.77 V or less at 1.7 V. That was after the bootstrap's tracks had been ordered against the clock lines and Cp had grown from 15 to 35 fF. Two faults remained, both at the trk rising edge.
+
+| What failed | Cause |
+|---|---|
+| M8, M4 and M9 saw 1.955 to 1.96 V between p and the S1 gate | p rose 55 mV above vdd as trk rose, with the gate at vss. The p track ran from Cp at the left end of the band to the gate drive, beside trk over 100 um and beside trkb over 53 um, and took 4.0 fF from trk and 3.9 fF from trkb. |
+| M7 saw 1.963 V from gate to drain at ss, -40 C, 1.9 V, at the first track phase after power-up | trkb fell before p, so M10 let go of the S1 gate first. p then fell over about 0.3 ns, and through M8's overlap it pulled the floating gate 59 mV below vss before M8 conducted. The same happened at every track phase, 49 mV at ss, -40 C. |
+
+We mended both at their cause. Cp and M6 now stand next to the gate drive, right of the bootstrap capacitor, so the p track spans only the gate drive and runs beside the bottom-plate track. In the extraction trk gives p 0.30 fF, trkb gives it none and release 0.54 fF in place of 1.8 fF. The trkb inverter's nfet went from W = 1.5 to W = 0.7, so that trkb falls over 0.22 to 0.57 ns, and M10 holds the gate while p falls and M8 takes over. The gate now dips at most 28 mV below vss and p rises at most 14 mV above vdd. The pfet still turns M10 on fast as trk falls, and the S1 gate is discharged 0.097 ns or more before hld rises, against 0.092 ns at ff, 85 C, 1.9 V with the circuits before the change.
+
+The attempts on the way, each with the stress deck:
+
+| Attempt | Result at 1.9 V | Cause | Run |
+|---|---|---|---|
+| the extracted netlist without its trk to p and trkb to p capacitors | 1.9424 V on M7 at tt | the p kick went, and the gate dip at the first track phase was left | trial copy |
+| the trkb nfet at W = 0.5 alone | M7 at 1.9195 V, but still 1.9558 V on M9 at tt | the gate dip went, and the p kick was left | trial copy |
+| the trkb nfet at W = 0.5, with Cp and M6 moved to the gate drive | 1.9518 to 1.9573 V, on Mreleasen, M12 and M10 | release rose up to 57 mV above vdd as trk rose, and M10 saw up to 1.956 V from trkb. The p track had shielded them from trk, and across the row it left empty trk gave trkb 1.88 fF and release 1.35 fF, against 0.87 and 0.66 fF before. | `signoff sim signoff/musth.toml stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.9 -j 2` |
+| the same with a vss shield in the p row from the left vss column to the p track | 1.9399 to 1.9462 V, the core at most 1.9426 V | trk gives trkb 0.53 fF and release 0.67 fF. The bootswitch block bench then gave 49.28 ohm and a boost of 1.521 V at typical, against 48.29 ohm and 1.544 V with the nfet at W = 1.5, since M10 fought M8 longer as the gate charged. At ss, 85 C, 1.9 V it gave 59.07 ohm against 57.11 ohm. | the same command, and the block bench with the sign-off header |
+| the trkb nfet at W = 0.7 | 1.9399 to 1.9466 V, the core at most 1.9420 V, 48.37 ohm and 1.542 V at typical, 57.45 ohm at ss, 85 C, 1.9 V | kept. At W = 1.0 the gate dipped 27.7 mV at ss, -40 C against 21.0 mV at W = 0.7 | the same, and trial copies at W = 1.0 |
+| Cp back at 15 fF | p rose 20 to 21 mV above vdd, against 12 to 14 mV with 35 fF | the overlap of M5 and M6 kicks p as trk rises | trial copy |
+| M12 on trkb, without the release inverter and Crelease | the boost fell by 66 mV at ss, -40 C and 82 mV at ff, -40 C, and trkb still rose 31 mV above vdd | M12 needs trkb to fall later than M10 does. trkb then fell over 0.5 to 0.8 ns, and M10 fought M8 all that time. | trial copy |
+| Mreleasep at W = 1 (was 2) | release rose 30 mV above vdd, against 40 mV, and the core's worst fell to 1.934 V at ff, 85 C, but the S1 gate was discharged only 0.090 ns before hld rose at ff, 85 C, 1.9 V, against 0.103 ns | M12 grounds the bottom plate later, so the top plate stays high longer while the gate discharges. Not taken, since the clock generator sets the row. | trial copy, and the clkgen block bench with the sign-off header |
+| the same with Minvp at W = 2 (was 3) | trkb rose 25 mV above vdd, against 31 mV, but the gate margin to hld fell to 0.053 ns at ff, 85 C, 1.9 V | M10 turns on later | trial copy, and the clkgen block bench |
+
+Trial copies were the extracted netlist of the sign-off run with the change made in it, run as the stress deck with the sign-off header straight in ngspice, and were not committed.
+
+The runs `signoff sim signoff/musth.toml stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.9 -j 2` and the same with `--at vdd=1.7` give the figures below. In the extracted netlist x145 is the n side's Mreleasen, x80 its Mreleasep and x6 its M8.
+
+| Corner | vdd (V) | vmax (V) | Worst device | Worst in the core (V) | Start-up (cycles) |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.9 | 1.9423 | vds of xclock.xmtrke1n | 1.9396, release above vdd | 3 |
+| ss, -40 C | 1.9 | 1.9466 | vds of xclock.xmtrke1n | 1.9370, release below vss as trk falls | 3 |
+| ss, 85 C | 1.9 | 1.9399 | vds of xclock.xmclockn | 1.9394, M8 | 4 |
+| ff, -40 C | 1.9 | 1.9457 | vds of xclock.xmtrke1n | 1.9403, release above vdd | 3 |
+| ff, 85 C | 1.9 | 1.9420 | vds of xcore.x145 | 1.9420, release above vdd | 4 |
+| tt, 27 C | 1.7 | 1.7432 | vds of xclock.xmtrke1n | | 3 |
+| ss, -40 C | 1.7 | 1.7493 | vds of xclock.xmtrknanda | | 3 |
+| ss, 85 C | 1.7 | 1.7410 | vds of xclock.xmclockn | | 3 |
+| ff, -40 C | 1.7 | 1.7471 | vds of xclock.xmtrke1n | | 3 |
+| ff, 85 C | 1.7 | 1.7401 | vds of xclock.xmtrke1n | | 4 |
+
+Both stress rows and the start-up row are met at every corner and both supplies, with 3.4 mV to spare. The aim of 1.92 V was not reached. In the clock generator a dozen devices see 1.940 to 1.947 V (see "Margin at the supply crossings" under the clock generator), and in the core the release and trkb inverters still rise 28 to 42 mV above vdd as trk rises, from the overlap of their own devices. Start-up takes 4 cycles at ss, 85 C and ff, 85 C, as it did at 1.9 V before these changes.
+
+The other rows on the extracted core after the change:
+
+| Figure | tt | ss, 85 C | ss, -40 C | Run |
+|---|---|---|---|---|
+| held gain | 0.8988 | 0.9023 | 0.9095 | `signoff sim signoff/musth.toml hold --corner tt,ss_hot,ss_cold --samples 0 -j 2` |
+| right_min_v (V) | 0.3391 | 0.3353 | 0.3354 | the same |
+| source_margin_mv (mV) | 407.7 | 296.0 | 134.8 | the same |
+| sfdr (dBc) | 87.78 | 83.73 | 75.76 | `signoff sim signoff/musth.toml sfdr --corner tt,ss_hot,ss_cold -j 2` |
+| power (mW) | 1.918 | 1.816 | 1.731 | the same |
+| trackbw (MHz) | 772.9 | 530.1 | 660.5 | `signoff sim signoff/musth.toml trackbw --corner tt,ss_hot,ss_cold -j 2` |
+
+With the trkb nfet at W = 0.5 the same runs gave held gains of 0.8989, 0.9023 and 0.9095, 75.71 dBc at ss, -40 C and 524.2 MHz at ss, 85 C. `signoff sim signoff/musth.toml noise --corner ff_cold,ff_hot -j 2` gives 178.8 uV, and `make core && signoff run signoff/musth_core.toml` ends SIGNOFF PASS.
+
+The clkgen block bench with the sign-off header of each corner gives a trke lead of 0.210 to 0.383 ns, a gap from trk falling to hld rising of 0.290 to 0.589 ns and from hld falling to trk rising of 0.310 to 0.593 ns, and the S1 gate low 0.097 to 0.252 ns before hld rises, over the eleven cases of the table under the clock generator. The plain bench at typical (`cd benches/blocks && ngspice -b clkgen.sp`) gives a lead of 0.282 ns, gaps of 0.395 and 0.419 ns and a gate margin of 0.154 ns. The plain bootswitch bench at typical gives 48.37 ohm at 0.6 V, an even part of -0.08 ohm, a change of 3.3 ohm over 0.4 to 0.8 V, a boost of 1.542 V and start-up in 2 cycles.
+
 ## Follower
 
 ### pfet_01v8 has no headroom at 1.7 V, ss, -40 C
