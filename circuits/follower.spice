@@ -10,8 +10,8 @@
 XMf vss in out out sky130_fd_pr__pfet_01v8_lvt W=240 L=0.5 nf=24 ad=37.7 as=34.8 pd=267.5 ps=246.96
 
 * current source
-* 1 uA per um of width from vbp, so 430 uA. The trim DAC takes 50 uA per side at mid code,
-* which leaves 380 uA in the follower. L = 0.5 keeps its saturation voltage near 0.12 V.
+* 1 uA per um of width from vbp, so 430 uA. The trim DAC takes about 57 uA per side at mid code,
+* which leaves about 373 uA in the follower. L = 0.5 keeps its saturation voltage near 0.12 V.
 XMs out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=430 L=0.5 nf=40 ad=62.35 as=65.47 pd=441.6 ps=463.7
 
 * output capacitor

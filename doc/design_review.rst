@@ -1,7 +1,7 @@
 Design review of MUSTH
 ======================
 
-The plan was reviewed before design work by reading and hand calculation against the specification and the limits. Each finding below changed the plan. The table keeps the failing case, its severity, the fix, and the test or run that covers it with its result. Results name the run that gave them: the whole run is ``signoff run signoff/musth.toml`` on the schematic netlists, whose figures are in ``build/signoff/musth/spec/table.md`` after the run.
+The plan was reviewed before design work by reading and hand calculation against the specification and the limits. Each finding below changed the plan. The table keeps the failing case, its severity, the fix, and the test or run that covers it with its result. Results name the run that gave them. The results of the first two tables come from the first cut's whole run, ``signoff run signoff/musth.toml`` on the schematic netlists. The later tables quote the whole run of the README, in which every bench simulates the extracted core, and whose figures are in ``build/signoff/musth/spec/table.md`` after the run.
 
 Findings on the plan
 --------------------
@@ -104,8 +104,8 @@ The first cut met every transistor row on schematics at the five corners. A revi
    * - 1
      - Device voltage at the crossing ss, -40 C, 1.9 V: 1.9524 V on M1 and M2 of both clock doublers at the trk rising edge and on the clock generator's trke_late inverter. The doubler's pumped nodes swung a whole supply above vdd, and 36 to 40 ps trk edges kicked the small nodes.
      - serious
-     - STRESS_FIX
-     - STRESS_RESULT
+     - A 12.5 fF divider on each pumped node brings the pump step to 0.75 vdd. The trk and hld output stages of the clock generator drive slower, set edges (trk 48 to 67 ps, hld 82 to 96 ps at ff), with the gaps re-budgeted. On the extracted core the bootstrap's tracks were reordered against clock coupling, p got a short track beside a vss shield, Cp grew to 35 fF, and a weaker trkb pull-down keeps the S1 gate held while p falls. The patch capacitors on trkb, release and p could not be dropped (design notes). Row stress_crossing holds the stress bench at 1.7 and 1.9 V at every corner.
+     - Rows stress and stress_crossing are met on the extracted core, worst 1.9465 V at ff_cold and 1.9466 V at ss, -40 C, 1.9 V, in the sign-off run of the README. The aim of 30 mV of margin (1.92 V) was not reached. About a dozen clock-generator devices sit at 1.940 to 1.947 V, from the overlap charge of each stage as its input switches, and the gap budget leaves room to slow the stages by about 10%, not the factor of two that halving it would need (design notes, "Margin at the supply crossings").
    * - 2
      - Nothing showed that the bias block's two loops (the flipped voltage follower on vrst and the servo on its gate) are stable. A hand estimate gave about 40 degrees of phase margin in hold.
      - serious
@@ -124,8 +124,8 @@ The first cut met every transistor row on schematics at the five corners. A revi
    * - 5
      - Trim range was 20.47 mV at ss_cold against 20 mV, and the noise 191.1 uV against 200 uV at ff, 85 C.
      - moderate
-     - TRIM_FIX
-     - TRIM_RESULT
+     - Trim DAC unit raised from 1.6 to 1.8 uA, a full scale of 113.4 uA. Its sinks became 0.9/3 um per unit, which halves their gm and their noise. The reset servo was sized for mismatch, since the trim rows' samples and the hold bench's margin rest on vrst.
+     - In the sign-off run of the README: trim range 24.11 mV at ss_cold, 23.48 mV on ten mismatch samples there (row trim_range_mismatch), noise 173.4 uV at ff_cold, 85 C on the extracted core, offset after trim at most 0.70 mV, current-source margin on ten samples at least 129.5 mV (row source_margin_mismatch).
 
 Review of the core's layout plan
 --------------------------------

@@ -40,7 +40,7 @@ After the clock generator was reworked (see below), the fast trk edge (36 to 40 
 |---|---|---|
 | M10 and the trkb inverter saw 2.03 V | trkb, lightly loaded once C2 moved to hld, was kicked 0.13 V above vdd as trk rose, and mid was kicked below vss as M10 turned off | 40 fF MIM on trkb (20 fF still left 1.96 V) |
 | M5 saw 2.01 V at ff, 85 C | while the gate charges at the start of track, its current returns through M12, and at W = 6 the bottom plate dipped 0.11 V below vss | M12 at W = 12 |
-| M8, M4 and M9 saw 1.965 V | the trk edge kicked p 28 mV above vdd through M5 and M6 while the gate sat slightly below vss | 15 fF MIM on p |
+| M8, M4 and M9 saw 1.965 V | the trk edge kicked p 28 mV above vdd through M5 and M6 while the gate sat slightly below vss | 15 fF MIM on p, raised to 35 fF for the extracted core (below) |
 | M12 saw 1.96 V | release was kicked above vdd at the trk edges | 20 fF MIM on release |
 
 With these the stress bench gives 1.948 V at ff, -40 C and 1.9475 V at ff, 85 C, met with little margin. The kicks start at the trk edge itself. Slowing the clock generator's trk driver would remove them at their source, but that edge also starts the S1 gate discharge, whose margin to hld rising is 0.14 ns at ff, 85 C, so in this first cut the switch's own nodes carry the loads. The bootswitch block bench at tt then gives 49.6 ohm at 0.6 V, an even part of -0.04 ohm, a change of 3.9 ohm, a boost of 1.51 V and start-up in 2 cycles.
@@ -126,7 +126,7 @@ The clkgen block bench with the sign-off header of each corner gives a trke lead
 
 ### pfet_01v8 has no headroom at 1.7 V, ss, -40 C
 
-The plan used a pfet_01v8 follower. At ss, -40 C its threshold is near 1 V, and at 380 uA the source-gate voltage of a W L = 120 um2 device is 1.3 V. With the held common mode at 0.55 V and full scale, the output reaches 2.05 V, above the 1.7 V supply, so the current source has no room at all. We moved the follower to pfet_01v8_lvt, W = 240, L = 0.5, whose source-gate voltage is 0.55 V at typical and 0.74 V at ss, -40 C. Its mismatch coefficient is 1.9 times larger, which W L = 120 um2 covers (offset sigma of the pair near 1.45 mV). The hold bench's current-source margin row now shows at least 152 mV at ss_cold, codes 0, 32 and 63, full scale of both signs.
+The plan used a pfet_01v8 follower. At ss, -40 C its threshold is near 1 V, and at 380 uA the source-gate voltage of a W L = 120 um2 device is 1.3 V. With the held common mode at 0.55 V and full scale, the output reaches 2.05 V, above the 1.7 V supply, so the current source has no room at all. We moved the follower to pfet_01v8_lvt, W = 240, L = 0.5, whose source-gate voltage is 0.55 V at typical and 0.74 V at ss, -40 C. Its mismatch coefficient is 1.9 times larger, which W L = 120 um2 covers (offset sigma of the pair near 1.45 mV). The hold bench's current-source margin row showed at least 152 mV at ss_cold in the first cut, codes 0, 32 and 63, full scale of both signs. The README gives the present figure.
 
 ### Output capacitor and noise
 
@@ -404,7 +404,18 @@ The other figures after the change:
 
 ## Crossings
 
-The stress bench was run once at the two crossings that the ranges allow, with `signoff sim signoff/musth.toml stress --corner ss_cold --at vdd=1.9` and `--corner ff_hot --at vdd=1.7`. At ff, 85 C, 1.7 V the worst device sees 1.743 V. At ss, -40 C, 1.9 V the clock generator's hold-side latch pfet (xmholdpb) and the trke_late inverter reach 1.952 V, 2 mV over the limit, because the slow process leaves the small nodes longer between the two devices' transitions. This case is listed in signoff/pending. The trk lead after trke is within 3 ps of its 0.4 ns limit at ss, -40 C, so the fix has to keep the trke_late delay.
+The supply crossings are rows of their own. stress_crossing runs the stress bench at 1.7 V and 1.9 V at every corner, and the whole sign-off run gives 1.9466 V at its worst, at ss, -40 C, 1.9 V. The other crossings were run once, outside CI, with a scratch configuration that is not committed. It lists the same cells with the extracted core, and four corners: ss, -40 C, 1.9 V with resistors and capacitors high; ff, 85 C, 1.7 V with them low; ss, 85 C, 1.7 V with them low; and ff, -40 C, 1.9 V with them high. Each block ran its shortest bench there, the block benches as copies without their own `.temp` and `.param vdd` lines, since the sign-off sets both. No block stopped working and no row was missed, so no new row was added.
+
+| Bench | ss, -40 C, 1.9 V, RC high | ff, 85 C, 1.7 V, RC low | ss, 85 C, 1.7 V, RC low | ff, -40 C, 1.9 V, RC high |
+|---|---|---|---|---|
+| hold: gain, lowest right plate (V), current-source margin (mV) | 0.913, 0.349, 318 | 0.885, 0.333, 479 | 0.890, 0.338, 301 | 0.908, 0.328, 512 |
+| stress: largest device voltage (V), start-up (cycles) | 1.9436, 4 | 1.7422, 4 | 1.7482, 3 | 1.9377, 3 |
+| clock generator: trke lead, hld gap after trk, trk gap after hld, S1 gate low before hld (ns) | 0.339, 0.502, 0.509, 0.151 | 0.286, 0.383, 0.411, 0.078 | 0.366, 0.516, 0.550, 0.135 | 0.264, 0.374, 0.382, 0.090 |
+| bias: mean vrst (V), recovery (ns), block current (uA) | 0.456, 9.9, 95.9 | 0.439, 9.7, 93.7 | 0.450, 10.1, 92.9 | 0.446, 9.3, 97.0 |
+| trim DAC: full scale (uA), largest DNL (LSB), lowest headroom (V) | 113.9, 0.17, 0.33 | 113.0, 0.15, 0.38 | 113.8, 0.15, 0.41 | 112.9, 0.18, 0.33 |
+| bootstrap: R(S1) at 0.6 V (ohm), even part (ohm), change over 0.4 to 0.8 V (ohm), boost (V) | 40.4, -0.06, 2.7, 1.66 | 65.9, -0.11, 4.6, 1.42 | 70.3, -0.03, 6.4, 1.43 | 30.4, -0.03, 1.6, 1.66 |
+
+The gate margin of 78 ps at ff, 85 C, 1.7 V is the smallest of any case. The ff, 85 C, 1.7 V mean vrst of 0.439 V sits 1 mV under the 0.44 V that the bias block aims for, which the right_plate and source_margin rows absorb with room.
 
 ## Core layout
 

@@ -4,7 +4,7 @@ The core (both bootstrapped switches, both hold capacitors, S2, S3 and both foll
 
 ![Core layout](layout.png)
 
-The picture is made from the built GDS by `$PYTHON_EXE doc/layout_png.py`. The core is 377.6 um by 83.0 um (31,338 um2), with the mirror axis at y = 0.
+The picture is made from the built GDS by `$PYTHON_EXE doc/layout_png.py`. The core is 391.3 um by 83.0 um (32,477 um2), with the mirror axis at y = 0.
 
 ## Floor plan
 
@@ -13,10 +13,10 @@ The p and n halves mirror about a horizontal axis through the middle of the hold
 | Region (x in um) | Above the axis | On the axis | Below the axis |
 |---|---|---|---|
 | left edge, 0 to 5 | columns for trk, hld, vdd and vss on metal3, vinp at the end of its track | vss line | vinn |
-| bootstrap, 5 to 143 | bootstrap p: a band of devices and capacitors from y = 21 to 35, its net tracks on metal2 from y = 4 to 19 | vss line | bootstrap n |
-| S3 and row, 143 to 310 | leftp bus (metal3, y = 7.6 to 10.6) with the rightp bus (metal4, y = 8.7 to 9.5) over it | S3, then the row of ten capacitor units | leftn and rightn buses |
-| right, 310 to 373 | S2p on the rightp bus, follower p next to the axis, its current source above it, its output capacitor to the right, and the trke, vrst and vbp lines at y = 30 to 32 | vss line between the two followers | S2n, follower n, current source, output capacitor |
-| right edge, 373 to 378 | columns for vss, trke, vrst and vbp on metal3 | | |
+| bootstrap, 5 to 157 | bootstrap p: a band of devices and capacitors from y = 21 to 35, its net tracks on metal2 from y = 4 to 19 | vss line | bootstrap n |
+| S3 and row, 157 to 324 | leftp bus (metal3, y = 7.6 to 10.6) with the rightp bus (metal4, y = 8.7 to 9.5) over it | S3, then the row of ten capacitor units | leftn and rightn buses |
+| right, 324 to 387 | S2p on the rightp bus, follower p next to the axis, its current source above it, its output capacitor to the right, and the trke, vrst and vbp lines at y = 30 to 32 | vss line between the two followers | S2n, follower n, current source, output capacitor |
+| right edge, 387 to 391 | columns for vss, trke, vrst and vbp on metal3 | | |
 
 The supplies mirror too. A vdd rail and, outside it, a vss rail run along the top edge on metal2, and their twins along the bottom edge. The current source of each half is strapped to its own vdd rail with one metal3 strap per source stripe. vss also runs along the axis on metal3, from the left vss column under the bootstraps' vss stubs, through S3 to the first dummy capacitor, and from the last dummy between the two followers, whose drains both land on it, to the right vss column. The two supply columns on each edge join the top and bottom rails. Only C is extracted, so a drop in supply wiring that differs between the halves would be an offset and a temperature drift that sign-off cannot see.
 
@@ -24,7 +24,9 @@ The supplies mirror too. A vdd rail and, outside it, a vss rail run along the to
 
 Each bootstrap is one procedure, `bootstrap`, whose body is a list of its devices with their sizes and nets, one line each. A MOS line gives d, g, s and b, and a capacitor line its top and bottom plate. The devices stand side by side in one band, each with four metal3 stubs down to the metal2 track of its net: the even source and drain stripes on the left, the odd ones on the right, the gate from its bottom contact strip and the guard ring from its bottom side. A capacitor takes its top plate down on metal4 and its bottom plate on metal3. Each track spans the stubs of its net, so adding or removing a capacitor is one line and its nets' tracks follow. The vss stubs go on to the vss line on the axis. The tracks are 0.4 um wide, but vinp's is 2 um, since it runs the length of the band from the left edge to S1, and vdd's 0.8 um, since it carries the charge that refills the bootstrap capacitor.
 
-From left to right the band holds the small capacitors (Ctrkb, Crelease, Cp, C1, C2), the inverters and M10 and M6, the deep n-well with M1, M2 and M3, the bootstrap capacitor, and then the gate drive M12, M5, M9, M4, M8, M7, M11 and the switch S1. The gate drive sits against the bootstrap capacitor and S1 sits against the gate drive, so the gate track spans only the last six devices.
+From left to right the band holds the small capacitors (Ctrkb, Crelease, C1, C2 and the pump dividers C1div and C2div), the inverters and M10, the deep n-well with M1, M2 and M3, the bootstrap capacitor, Cp and M6, and then the gate drive M12, M5, M9, M4, M8, M7, M11 and the switch S1. The gate drive sits against the bootstrap capacitor and S1 sits against the gate drive, so the gate track spans only the last six devices, and Cp and M6 sit beside the gate drive so that the p track is short.
+
+The order of the tracks matters at 1.9 V, where the devices have only tens of millivolts to spare. Each track lies between nets that are quiet or move the same way at the clock edges. In the first drawing trk ran beside hld and trkb and kicked them 70 mV below vss and 90 mV above vdd, and p and release kicked mid below vss. The tracks were reordered (the comment above the track table in the script gives the order and the reasons), and a metal2 shield on vss fills the part of the p row that the short p track leaves empty, since trk otherwise pushed release 57 mV above vdd across it. The design notes give the stress figures of each step.
 
 ## Matching
 
@@ -53,9 +55,9 @@ The figures are wiring capacitances from `signoff extract signoff/musth_core.tom
 
 | Node | Why | Measure | Extracted wiring |
 |---|---|---|---|
-| rightp, rightn | isolated in hold, so their nonlinear capacitance distorts the held value, and the budget allows 60 fF on each, of which the schematic's S2 drain and follower gate take about 43 fF | metal4 over the own left-plate bus, S2 and the follower gate at the row's right end, no clock line above or below, mirror images | 132.2 fF, of which 88.0 fF to the own left plate, 13.8 fF to the follower output, 21.3 fF to vss, 4.3 fF to vrst, 2.9 fF to the other right plate and 2.0 fF to other nets |
-| gatep, gaten | the gate parasitic divides the boost (bootstrap capacitor at least five times the gate-side parasitic, 80 fF, of which the schematic takes about 62 fF) | S1 next to the bootstrap's gate drive, short track | 15.0 fF |
-| bootstrap top and bottom plates | parasitics take boost as the gate does | the gate drive devices sit against the capacitor | top 37.3 fF (20.0 fF of it to the bottom plate), bottom 35.5 fF |
+| rightp, rightn | isolated in hold, so their nonlinear capacitance distorts the held value, and the budget allows 60 fF on each, of which the schematic's S2 drain and follower gate take about 43 fF | metal4 over the own left-plate bus, S2 and the follower gate at the row's right end, no clock line above or below, mirror images | 132.1 fF, of which 88.0 fF to the own left plate, 13.8 fF to the follower output, 21.3 fF to vss, 4.3 fF to vrst, 2.8 fF to the other right plate and 2.0 fF to other nets |
+| gatep, gaten | the gate parasitic divides the boost (bootstrap capacitor at least five times the gate-side parasitic, 80 fF, of which the schematic takes about 62 fF) | S1 next to the bootstrap's gate drive, short track | 15.2 fF |
+| bootstrap top and bottom plates | parasitics take boost as the gate does | the gate drive devices sit against the capacitor | top 41.7 fF (18.8 fF of it to the bottom plate), bottom 39.4 fF |
 | leftp, leftn | carry the metal3 bottom plate's substrate capacitance by design, and their series resistance adds to the track pole | wide metal3 buses | 145.4 fF and 146.9 fF, of which 88.0 fF to the own right plate |
 
 The right plate carries more wiring than its budget leaves. The part to the own left plate only adds to the hold capacitor, and the part to the follower output is bootstrapped by the follower. The 30 fF that remains is 13 fF over the 17 fF left by the budget. About 5 fF of it is the substrate capacitance that the extraction gives each capm top plate, and about 12 fF is the follower's gate poly and its contact strip.
