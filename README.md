@@ -13,35 +13,44 @@ MUSTH is a differential bootstrapped track-and-hold hard macro on SKY130 for the
 
  clk -----------> clkgen --> trke (S2), trk (S1 bootstraps), hld (S3)
  iref ----------> bias   --> vbp (follower sources), vbn, vbnc (DAC), vrst
- trim5..trim0 --> trimdac   (steers 100.8 uA between voutp and voutn)
+ trim5..trim0 --> trimdac   (steers 113.4 uA between voutp and voutn)
 ```
 
 In track (clk high) S1 drives the left plate of each hold capacitor with the input and S2 holds the right plate at vrst. At the falling clock edge S2 opens first, which fixes the charge on the right plates. S1 opens about 0.25 ns later, and S3 then shorts the left plates, so each right plate moves to vrst minus the held input. The held voltage is inverted, so the p-side follower drives voutn and the macro's gain is positive. The trim DAC sinks part of each follower's current, and a higher code lowers voutp minus voutn.
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-24 in a clean clone of this commit's circuits, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. Every figure is from the schematic netlists. The model and the extracted core are not built yet.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit fd2371c, whose circuits and layout are unchanged here, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, so every figure below is from the extracted core inside the macro, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.91359 | V/V | tt | 0.91359 | 0.91359 | met on the schematic |
-| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.92207 | V/V | ss_cold | 0.90468 | 0.92207 | met on the schematic |
-| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 3 | cycles | tt | 2 | 3 | met on the schematic |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.57 | dBc | ss_cold | 76.57 | 89.57 | met on the schematic |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 615.5 | MHz | ss_hot | 615.5 | 1345.4 | met on the schematic |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.53 | mV | tt sample 5 | 0.017 | 0.53 | met on the schematic |
-| Trim range each way from mid code, differential output | at least 20 | 20.466 | mV | ss_cold | 20.466 | 28.613 | met on the schematic |
-| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 191.1 | uV | ff_cold temp=85 | 165.8 | 191.1 | met on the schematic |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9484 | V | ff_cold | 1.7704 | 1.9484 | met on the schematic |
-| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.8655 | mW | tt | 1.8655 | 1.8655 | met on the schematic |
+| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89884 | V/V | tt | 0.89884 | 0.89884 | met on the schematic |
+| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.9096 | V/V | ss_cold | 0.88714 | 0.9096 | met on the schematic |
+| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | 4 | 4 | met on the schematic |
+| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.19 | % | ff_cold | 3.8 | 10.19 | met on the schematic |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.15 | dBc | ss_cold | 76.15 | 89.36 | met on the schematic |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | 529.3 | 1156.1 | met on the schematic |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | 0.253 | 0.673 | met on the schematic |
+| Trim range each way from mid code, differential output | at least 20 | 24.112 | mV | ss_cold | 24.112 | 32.3 | met on the schematic |
+| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | 151.6 | 173.4 | met on the schematic |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9465 | V | ff_cold | 1.7397 | 1.9465 | met on the schematic |
+| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | 1.9147 | 1.9147 | met on the schematic |
 | Model SFDR minus transistor SFDR, magnitude, typical | at most 3 |  | dB |  |  |  | not measured |
-| SFDR stretch | at least 66 | 76.57 | dBc | ss_cold | 76.57 | 89.57 | met on the schematic (stretch) |
+| SFDR stretch | at least 66 | 76.15 | dBc | ss_cold | 76.15 | 89.36 | met on the schematic (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 152.47 | mV | ss_cold | 152.47 | 665.3 | met on the schematic |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.31245 | V | ss_cold | 0.31245 | 0.34928 | met on the schematic |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.532 | mV | ss_cold sample 5 | 0.017 | 0.532 | met on the schematic |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.05 | mV | ss_cold | 138.05 | 671.62 | met on the schematic |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | 0.33177 | 0.35251 | met on the schematic |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.48 | mV | ss_cold sample 7 | 129.48 | 160.29 | met on the schematic |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | 0.32348 | 0.33832 | met on the schematic |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | 0.161 | 0.696 | met on the schematic |
+| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9466 | V | ss_cold vdd=1.9 | 1.7397 | 1.9466 | met on the schematic |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | 23.475 | 24.744 | met on the schematic |
 
-The plots below were made by `python3 doc/plots.py` from the same run: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
+The drawn core alone passes `signoff run signoff/musth_core.toml` (SIGNOFF PASS in the same run): no DRC error, an LVS match, its planted fault caught, and a held gain of 0.887 to 0.910 on the extracted core at the five corners (row core_function). It is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2). doc/layout.md describes it.
+
+![Core layout](doc/layout.png)
+
+The plots below were made by `python3 doc/plots.py` from the same run, and the layout picture by `$PYTHON_EXE doc/layout_png.py` from its GDS: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
 
 ![Spectrum at typical](doc/spectrum_tt.png)
 
@@ -60,27 +69,29 @@ The plots below were made by `python3 doc/plots.py` from the same run: the held-
 
 ## Use
 
-`make typ` runs the hold and sfdr benches at typical and prints their figures. `make check` runs the Python tests and then the whole sign-off on every configuration in signoff/. It is the command that CI (`.ci/run`) calls.
+`make typ` runs the hold and sfdr benches at typical and prints their figures. `make check` runs the Python tests, draws the core and then runs the whole sign-off on every configuration in signoff/ (musth.toml for the macro, musth_core.toml for the drawn core). It is the command that CI (`.ci/run`) calls.
 
 | Target | What it does |
 |---|---|
 | `make typ` | hold and sfdr benches at typical |
-| `make corners` | the whole `signoff run` |
+| `make core` | draws the core in Magic into build/musth_core.mag and build/musth_core.gds |
+| `make corners` | the whole `signoff run` of the macro |
 | `make trim CORNER=tt SAMPLES=0` | the trim procedure for one corner, nominal part (2 or more samples with mismatch), printing offset before, offset after and code |
 | `make test` | the pytest tests of the measurements |
-| `make check` | `make test`, then `signoff run` on each configuration |
+| `make check` | `make test`, `make core`, then `signoff run` on each configuration |
 
-The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
+The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest and the whole sign-off) took 3 min 58 s on 8 cores. In that run a trim sample took 26 to 38 s of CPU for 15 transient runs in one ngspice process.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest, the core's drawing and the whole sign-off of both configurations) took 10 min 24 s on 8 cores.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit per block: bootswitch, follower, musth_core, clkgen, trimdac, bias, and the top cell musth |
-| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
-| musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, trim search and the trim bench |
-| signoff/ | musth.toml, the locked limits and the pending list |
-| tests/ | pytest tests, with their inputs in tests/cases |
-| doc/ | design review table, design notes, and the datasheet plots with their generator plots.py (which needs matplotlib) |
+| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange, stability, and core for the drawn core), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
+| layout/ | the Magic script that draws the core from the kit's device generators |
+| musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, loop overshoot, trim search and the trim bench |
+| signoff/ | musth.toml and musth_core.toml, the locked limits and the pending list |
+| tests/ | pytest tests, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc/ | design review table, design notes, the core layout's description, and the plots with their generators plots.py (which needs matplotlib) and layout_png.py |
