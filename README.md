@@ -20,7 +20,7 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit fd2371c, whose circuits and layout are unchanged here, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, so every figure below is from the extracted core inside the macro, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The model is not built yet.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit fd2371c, whose circuits and layout are unchanged here, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, so every figure below is from the extracted core, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
