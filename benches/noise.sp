@@ -45,7 +45,8 @@ Lforcelp forcelp1 xdut.xcore.leftp 1k
 * its input is R(S1) times the current. A forced node that is not the gate leaves the operating
 * point's R(S1) far off. vrst still recovers from the reset through the track phase, and its
 * common-mode current through both switches read one side 2% high and the other 2% low, so the
-* check takes the mean of the two switches from the difference of the two drops.
+* check takes the mean of the two switches from the difference of the two drops, over the
+* current that the probe delivers.
 .param iprobe=100u
 Itestp 0 xdut.xcore.leftp DC {itest} PWL(0 0 55n 0 55.1n {iprobe} 62n {iprobe} 62.1n 0)
 Itestn xdut.xcore.leftn 0 DC {itest} PWL(0 0 55n 0 55.1n {iprobe} 62n {iprobe} 62.1n 0)
@@ -57,11 +58,10 @@ Echarge charge chargeleft xdut.xcore.rightn xdut.xcore.rightp 1
 
 .control
 save vinp vinn voutp voutn xdut.xcore.gatep xdut.xcore.gaten
-save xdut.xcore.rightp xdut.xcore.rightn xdut.xcore.leftp xdut.xcore.leftn
+save xdut.xcore.rightp xdut.xcore.rightn xdut.xcore.leftp xdut.xcore.leftn @itestp[current]
 
 * transient: track state at common mode, hold levels, and the gains at 0.1 V
 tran 20p 150n
-
 meas tran gate_p_tran find v(xdut.xcore.gatep) at=61.5n
 meas tran gate_n_tran find v(xdut.xcore.gaten) at=61.5n
 let drop_p = v(xdut.xcore.leftp) - v(vinp)
@@ -70,7 +70,8 @@ meas tran drop_p_off find drop_p at=54.5n
 meas tran drop_p_on find drop_p at=61.5n
 meas tran drop_n_off find drop_n at=54.5n
 meas tran drop_n_on find drop_n at=61.5n
-let resistance_tran = ((drop_p_on - drop_p_off) - (drop_n_on - drop_n_off)) / 200e-6
+meas tran probe_tran find @itestp[current] at=61.5n
+let resistance_tran = ((drop_p_on - drop_p_off) - (drop_n_on - drop_n_off)) / (2 * probe_tran)
 meas tran right_p0 find v(xdut.xcore.rightp) at=75n
 meas tran right_n0 find v(xdut.xcore.rightn) at=75n
 meas tran left_0 find v(xdut.xcore.leftp) at=75n
@@ -96,12 +97,12 @@ alterparam clockfirst = 1
 alterparam gatep = $gatep
 alterparam gaten = $gaten
 alterparam cshare = $cshare
-alterparam itest = 100e-6
+alterparam itest = $&probe_tran
 reset
 op
 let gate_p_op = v(xdut.xcore.gatep)
 let gate_n_op = v(xdut.xcore.gaten)
-let resistance_op = ((v(xdut.xcore.leftp) - v(vinp)) - (v(xdut.xcore.leftn) - v(vinn))) / 200e-6
+let resistance_op = ((v(xdut.xcore.leftp) - v(vinp)) - (v(xdut.xcore.leftn) - v(vinn))) / (2 * @itestp[current])
 echo "gate_p_tran = $gatep" > noise_check.txt
 echo "gate_p_op = $&gate_p_op" >> noise_check.txt
 echo "gate_n_tran = $gaten" >> noise_check.txt

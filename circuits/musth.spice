@@ -19,5 +19,6 @@ XCwire_trk trk vss sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9
 XCwire_hld hld vss sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9
 * bias lines, about 20 fF each
 XCwire_vbp vbp vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
+XCwire_vrst vrst vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 
 .ends musth
