@@ -105,7 +105,7 @@ The first cut met every transistor row on schematics at the five corners. A revi
      - Device voltage at the crossing ss, -40 C, 1.9 V: 1.9524 V on M1 and M2 of both clock doublers at the trk rising edge and on the clock generator's trke_late inverter. The doubler's pumped nodes swung a whole supply above vdd, and 36 to 40 ps trk edges kicked the small nodes.
      - serious
      - A 12.5 fF divider on each pumped node brings the pump step to 0.75 vdd. The trk and hld output stages of the clock generator drive slower, set edges (trk 48 to 67 ps, hld 82 to 96 ps at ff), with the gaps re-budgeted. On the extracted core the bootstrap's tracks were reordered against clock coupling, p got a short track beside a vss shield, Cp grew to 35 fF, and a weaker trkb pull-down keeps the S1 gate held while p falls. The patch capacitors on trkb, release and p could not be dropped (design notes). Row stress_crossing holds the stress bench at 1.7 and 1.9 V at every corner.
-     - Rows stress and stress_crossing are met on the extracted core, worst 1.9465 V at ff_cold and 1.9466 V at ss, -40 C, 1.9 V, in the sign-off run of the README. The aim of 30 mV of margin (1.92 V) was not reached. About a dozen clock-generator devices sit at 1.940 to 1.947 V, from the overlap charge of each stage as its input switches, and the gap budget leaves room to slow the stages by about 10%, not the factor of two that halving it would need (design notes, "Margin at the supply crossings").
+     - Rows stress and stress_crossing are met on the extracted core, worst 1.9457 V at ff_cold and 1.9459 V at ss, -40 C, 1.9 V, in the sign-off run of the README. The aim of 30 mV of margin (1.92 V) was not reached. About a dozen clock-generator devices sit at 1.940 to 1.947 V, from the overlap charge of each stage as its input switches, and the gap budget leaves room to slow the stages by about 10%, not the factor of two that halving it would need (design notes, "Margin at the supply crossings").
    * - 2
      - Nothing showed that the bias block's two loops (the flipped voltage follower on vrst and the servo on its gate) are stable. A hand estimate gave about 40 degrees of phase margin in hold.
      - serious

@@ -20,31 +20,31 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit fd2371c, whose circuits and layout are unchanged here, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, so every figure below is from the extracted core, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The model is not built yet.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit e14b6b3, whose circuits and layout are unchanged here, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, so every figure below is from the extracted core, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89884 | V/V | tt | 0.89884 | 0.89884 | met on the schematic |
 | Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.9096 | V/V | ss_cold | 0.88714 | 0.9096 | met on the schematic |
 | Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | 4 | 4 | met on the schematic |
-| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.19 | % | ff_cold | 3.8 | 10.19 | met on the schematic |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.15 | dBc | ss_cold | 76.15 | 89.36 | met on the schematic |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | 529.3 | 1156.1 | met on the schematic |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | 0.253 | 0.673 | met on the schematic |
-| Trim range each way from mid code, differential output | at least 20 | 24.112 | mV | ss_cold | 24.112 | 32.3 | met on the schematic |
+| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.23 | % | ff_cold | 3.81 | 10.23 | met on the schematic |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.14 | dBc | ss_cold | 76.14 | 87.85 | met on the schematic |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | 529.3 | 1159.4 | met on the schematic |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | 0.252 | 0.673 | met on the schematic |
+| Trim range each way from mid code, differential output | at least 20 | 24.113 | mV | ss_cold | 24.113 | 32.299 | met on the schematic |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | 151.6 | 173.4 | met on the schematic |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9465 | V | ff_cold | 1.7397 | 1.9465 | met on the schematic |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9457 | V | ff_cold | 1.7405 | 1.9457 | met on the schematic |
 | Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | 1.9147 | 1.9147 | met on the schematic |
 | Model SFDR minus transistor SFDR, magnitude, typical | at most 3 |  | dB |  |  |  | not measured |
-| SFDR stretch | at least 66 | 76.15 | dBc | ss_cold | 76.15 | 89.36 | met on the schematic (stretch) |
+| SFDR stretch | at least 66 | 76.14 | dBc | ss_cold | 76.14 | 87.85 | met on the schematic (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.05 | mV | ss_cold | 138.05 | 671.62 | met on the schematic |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | 0.33177 | 0.35251 | met on the schematic |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.48 | mV | ss_cold sample 7 | 129.48 | 160.29 | met on the schematic |
-| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | 0.32348 | 0.33832 | met on the schematic |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.07 | mV | ss_cold | 138.07 | 671.65 | met on the schematic |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | 0.33177 | 0.35252 | met on the schematic |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.53 | mV | ss_cold sample 7 | 129.53 | 160.34 | met on the schematic |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | 0.32348 | 0.33834 | met on the schematic |
 | Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | 0.161 | 0.696 | met on the schematic |
-| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9466 | V | ss_cold vdd=1.9 | 1.7397 | 1.9466 | met on the schematic |
-| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | 23.475 | 24.744 | met on the schematic |
+| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9459 | V | ss_cold vdd=1.9 | 1.7401 | 1.9459 | met on the schematic |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | 23.475 | 24.743 | met on the schematic |
 
 The drawn core alone passes `signoff run signoff/musth_core.toml` (SIGNOFF PASS in the same run): no DRC error, an LVS match, its planted fault caught, and a held gain of 0.887 to 0.910 on the extracted core at the five corners (row core_function). It is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2). doc/layout.md describes it.
 
@@ -82,7 +82,7 @@ The plots below were made by `python3 doc/plots.py` from the same run, and the l
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest, the core's drawing and the whole sign-off of both configurations) took 10 min 24 s on 8 cores.
+The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest, the core's drawing and the whole sign-off of both configurations) took 17 min 33 s on 8 cores.
 
 ## Files
 

@@ -404,7 +404,7 @@ The other figures after the change:
 
 ## Crossings
 
-The supply crossings are rows of their own. stress_crossing runs the stress bench at 1.7 V and 1.9 V at every corner, and the whole sign-off run gives 1.9466 V at its worst, at ss, -40 C, 1.9 V. The other crossings were run once, outside CI, with a scratch configuration that is not committed. It lists the same cells with the extracted core, and four corners: ss, -40 C, 1.9 V with resistors and capacitors high; ff, 85 C, 1.7 V with them low; ss, 85 C, 1.7 V with them low; and ff, -40 C, 1.9 V with them high. Each block ran its shortest bench there, the block benches as copies without their own `.temp` and `.param vdd` lines, since the sign-off sets both. No block stopped working and no row was missed, so no new row was added.
+The supply crossings are rows of their own. stress_crossing runs the stress bench at 1.7 V and 1.9 V at every corner, and the whole sign-off run of the README gives 1.9459 V at its worst, at ss, -40 C, 1.9 V. The other crossings were run once, outside CI, with a scratch configuration that is not committed. It lists the same cells with the extracted core, and four corners: ss, -40 C, 1.9 V with resistors and capacitors high; ff, 85 C, 1.7 V with them low; ss, 85 C, 1.7 V with them low; and ff, -40 C, 1.9 V with them high. Each block ran its shortest bench there, the block benches as copies without their own `.temp` and `.param vdd` lines, since the sign-off sets both. No block stopped working and no row was missed, so no new row was added.
 
 | Bench | ss, -40 C, 1.9 V, RC high | ff, 85 C, 1.7 V, RC low | ss, 85 C, 1.7 V, RC low | ff, -40 C, 1.9 V, RC high |
 |---|---|---|---|---|
