@@ -51,6 +51,122 @@ def block_of(name):
     return parts[1]
 
 
+# nets that the core's layout labels, and the half that each belongs to (voutn is the p half's output)
+LABELLED = {"vinp", "vinn", "leftp", "leftn", "rightp", "rightn", "gatep", "gaten", "voutp", "voutn",
+            "vbp", "vrst", "trk", "trke", "hld", "vdd", "vss"}
+HALF = {"vinp": "p", "leftp": "p", "rightp": "p", "gatep": "p", "voutn": "p",
+        "vinn": "n", "leftn": "n", "rightn": "n", "gaten": "n", "voutp": "n"}
+
+
+def subcircuit_devices(text, name="musth_core"):
+    """Instances of one subcircuit of a netlist: {instance: (model, nets)}, names in lower case."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = {}
+    inside = False
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+        elif inside and words[0] == ".ends":
+            return devices
+        elif inside and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 3:
+                raise NoiseError(f"{name}: cannot read {line.strip()!r}")
+            devices[words[0]] = (positional[-1], positional[:-1])
+        elif inside and not words[0].startswith("c"):
+            raise NoiseError(f"{name}: unexpected element {line.strip()!r}")
+    raise NoiseError(f"no complete subcircuit {name} in the netlist")
+
+
+def core_blocks(text, name="musth_core"):
+    """Block and half of each device of the extracted core, from its model and labelled nets.
+
+    Returns {instance: (block, half)}, half "p", "n" or None. Devices on unlabelled nets belong to
+    the bootstrap whose gate or input those nets reach.
+    """
+    devices = subcircuit_devices(text, name)
+
+    # bootstrap nets grouped through the devices that join them
+    group = {}
+
+    def root(net):
+        while group[net] != net:
+            net = group[net]
+        return net
+
+    for _, nets in devices.values():
+        inner = [net for net in nets if net not in LABELLED]
+        for net in inner:
+            group.setdefault(net, net)
+        for net in inner[1:]:
+            group[root(net)] = root(inner[0])
+    halves = {}
+    for _, nets in devices.values():
+        inner = [net for net in nets if net not in LABELLED]
+        if inner:
+            halves.setdefault(root(inner[0]), set()).update(HALF[net] for net in nets if net in HALF)
+
+    blocks = {}
+    for instance, (model, nets) in devices.items():
+        block = device_block(model, nets)
+        if block is None:
+            inner = [net for net in nets if net not in LABELLED]
+            if not inner:
+                raise NoiseError(f"{instance} ({model} on {' '.join(nets)}) belongs to no known block")
+            side = halves[root(inner[0])]
+            if len(side) != 1:
+                raise NoiseError(f"{instance} is on bootstrap nets that reach {sorted(side) or 'neither'} half")
+            block = "bootstrap", next(iter(side))
+        blocks[instance] = block
+    return blocks
+
+
+def device_block(model, nets):
+    """Block of a device on labelled nets alone, or None."""
+    if "cap_mim" in model:
+        plates = set(nets[:2])
+        for half in "pn":
+            if plates == {"right" + half, "left" + half}:
+                return "hold capacitor", half
+        if plates == {"vss"}:
+            return "dummy capacitor", None
+        output = plates - {"vss"}
+        if len(plates) == 2 and len(output) == 1 and output <= {"voutp", "voutn"}:
+            return "output capacitor", HALF[output.pop()]
+        return None
+    if len(nets) != 4:
+        return None
+    gate = nets[1]
+    channel = {nets[0], nets[2]}
+    if "nfet" in model:
+        if gate == "hld" and channel == {"leftp", "leftn"}:
+            return "S3", None
+        for half in "pn":
+            if gate == "trke" and channel == {"right" + half, "vrst"}:
+                return "S2", half
+            if gate == "gate" + half and channel == {"vin" + half, "left" + half}:
+                return "S1", half
+        return None
+    if "pfet" in model:
+        outputs = channel & {"voutp", "voutn"}
+        if len(outputs) != 1:
+            return None
+        half = HALF[outputs.pop()]
+        if "lvt" in model and gate == "right" + half:
+            return "follower", half
+        if "lvt" not in model and gate == "vbp" and "vdd" in channel:
+            return "follower current source", half
+    return None
+
+
 def contributions(values):
     """Integrated output noise of each device (V rms), from a summary with per-device entries."""
     if GRAND_TOTAL not in values:

@@ -58,3 +58,41 @@ def test_missing_or_garbled_summary_fails(tmp_path):
     assert noise.main([str(tmp_path)]) == 1
     (tmp_path / "noise_track.txt").write_text("onoise_total = 5.0e-05\nonoise_total.m.x = abc\n")
     assert noise.main([str(tmp_path)]) == 1
+
+
+def test_core_blocks_by_nets():
+    blocks = noise.core_blocks((CASES / "noise_core.spice").read_text())
+    assert blocks == {
+        "x0": ("S1", "p"),
+        "x1": ("S1", "n"),
+        "x2": ("S2", "n"),
+        "x3": ("S3", None),
+        "x4": ("follower", "p"),
+        "x5": ("follower current source", "n"),
+        "x6": ("hold capacitor", "n"),
+        "x7": ("output capacitor", "n"),
+        "x8": ("dummy capacitor", None),
+        "x9": ("bootstrap", "p"),
+        "x10": ("bootstrap", "p"),
+        "x11": ("bootstrap", "p"),
+        "x12": ("bootstrap", "n"),
+        "x13": ("bootstrap", "n"),
+    }
+
+
+@pytest.mark.parametrize("line, wrong", [
+    # follower p driving the n half's output
+    ("X4 vss rightp voutn voutn", "X4 vss rightp voutp voutp"),
+    # S2 on the left plate
+    ("X2 rightn trke vrst", "X2 leftn trke vrst"),
+    # bootstrap nets reaching both gates
+    ("X10 a_30_44# a_12_40# vss vss", "X10 a_30_44# a_12_40# a_8_n20# vss"),
+    ("sky130_fd_pr__cap_mim_m3_1 l=14", "w=14"),
+    (".ends musth_core", ""),
+    ("X3 leftn hld leftp vss", "R3 leftn hld"),
+])
+def test_core_blocks_reject_unknown_devices(line, wrong):
+    text = (CASES / "noise_core.spice").read_text()
+    assert line in text
+    with pytest.raises(noise.NoiseError):
+        noise.core_blocks(text.replace(line, wrong))
