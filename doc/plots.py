@@ -89,9 +89,10 @@ def noise_by_block(folder):
         if "_uv = " in line:
             continue
         match = CONTRIBUTION.match(line)
-        if not match:
-            raise PlotError(f"{folder / 'post.log'}: cannot read {line!r}")
-        name, track, hold = match.group(1), float(match.group(2)), float(match.group(3))
+        try:
+            name, track, hold = match.group(1), float(match.group(2)), float(match.group(3))
+        except (AttributeError, ValueError):
+            raise PlotError(f"{folder / 'post.log'}: cannot read {line!r}") from None
         if name.startswith("xcore."):
             if name[6:] not in core:
                 raise PlotError(f"{name} is not a device of the extracted core in {folder / 'cells.spice'}")
@@ -115,7 +116,7 @@ def noise_plot(spec, out):
     axes.barh(positions - 0.2, [blocks[b][1] for b in names], height=0.4, label="hold")
     axes.set_yticks(positions, names)
     axes.set_xlabel("differential output noise (uV rms)")
-    corner = folder.name.replace("_temp_", ", ") + " C"
+    corner = folder.name.replace("_temp_", ", ") + (" C" if "_temp_" in folder.name else "")
     axes.set_title(f"Noise by block, both halves, {corner}, {total:.1f} uV in all", fontsize=10)
     axes.legend(loc="lower right")
     axes.grid(alpha=0.3, axis="x")

@@ -1,0 +1,121 @@
+# MUSTH datasheet
+
+MUSTH is a differential bootstrapped track-and-hold hard macro on SKY130 for the IF section of a 5 GHz Wi-Fi receiver. It under-samples a 70 MHz IF at 40 MS/s and hands a held differential voltage to an ADC with 0.5 pF of sampling capacitance per side. Two Abo-Gray bootstrapped NMOS switches sample the input onto 1.2 pF MIM hold capacitors by bottom-plate sampling. Each capacitor drives a PMOS source follower whose body is tied to its source, and a 6-bit current DAC trims the output offset in production. The macro has one supply and no logic, and the trim bits are pins.
+
+```
+            50 ohm            left            right
+ vinp ----/\/\--+--[S1p boot]--+--||Chp 1.2p||--+------> follower p ---> voutn --||-- 0.5 pF ADC
+                |              |                |            |
+                |          [S3 short]        [S2p]-- vrst    +-- trim DAC
+                |              |                |            |
+ vinn ----/\/\--+--[S1n boot]--+--||Chn 1.2p||--+------> follower n ---> voutp --||-- 0.5 pF ADC
+                                                [S2n]-- vrst
+
+ clk -----------> clkgen --> trke (S2), trk (S1 bootstraps), hld (S3)
+ iref ----------> bias   --> vbp (follower sources), vbn, vbnc (DAC), vrst
+ trim5..trim0 --> trimdac   (steers 113.4 uA between voutp and voutn)
+```
+
+In track (clk high) S1 drives the left plate of each hold capacitor with the input, and S2 holds the right plate at the reset level vrst. At the falling clock edge S2 opens first and fixes the charge on the right plates. S1 opens about 0.25 ns later, and S3 then shorts the two left plates, so each right plate moves to vrst minus the held input. The held voltage is inverted, so the p-side follower drives voutn and the gain from input to output is positive, about 0.9. The trim DAC sinks part of each follower's current, and a higher code lowers voutp minus voutn.
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| vinp, vinn | in | common mode 0.60 V, 0.8 Vpp differential full scale, from 50 ohm per side |
+| voutp, voutn | out | common mode about 1.0 V, into 0.5 pF each |
+| clk | in | 0 / vdd, 40 MHz, high is track, the falling edge samples |
+| trim5 .. trim0 | in | static 0 / vdd, binary code, trim5 the MSB |
+| iref | in | 20 uA into the macro |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+The pins appear in this order on the subcircuit musth in circuits/musth.spice: vinp, vinn, voutp, voutn, clk, trim5 to trim0, iref, vdd, vss.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply vdd | 1.7 to 1.9 V, 1.8 V typical |
+| Temperature | -40 to 85 C |
+| Reference current iref | 20 uA |
+| Clock | 40 MHz, 50 % duty, 0 to vdd, 100 ps edges from 50 ohm in the benches |
+| Input common mode | 0.60 V |
+| Input full scale | 0.8 Vpp differential (each side 0.4 to 0.8 V) |
+| Source impedance | 50 ohm per side |
+| Output load | 0.5 pF per side |
+| Trim code | 6 bits, static, set by the trim procedure below (mid code 32) |
+
+## Timing
+
+The clock sets the phase directly. While clk is high the macro tracks, and the falling edge samples. The clock generator turns the one clock into three lines: trke for S2, trk for the bootstraps of S1 and hld for S3. The right plates float from the fall of trke, so that is the sampling instant, and the fall of trk and the rise of hld follow it with non-overlap gaps.
+
+| Event | Time | Source |
+|---|---|---|
+| trke falls, S2 opens (sampling instant) | about 0.4 ns after clk falls at typical | design notes, clock generator |
+| trk falls, S1 opens | 0.21 to 0.38 ns after trke, 0.28 ns at typical | clkgen block bench at each corner, design notes |
+| hld rises, S3 closes | 0.29 to 0.59 ns after trk | the same runs |
+| output valid | 11.5 ns after clk falls | every bench |
+| clk rises, hld falls, then trk and trke rise | 12.5 ns after clk falls, trk 0.31 to 0.59 ns after hld | clkgen block bench |
+
+Output valid is 11.5 ns after the falling clock edge. That is the instant at which every bench reads the held output (the end of the hold phase, 1 ns before the rising edge), and the figures below hold there. We check the output at no earlier time, so the ADC should take its sample at 11.5 ns, before the next rising edge starts the track phase.
+
+## Trim
+
+The offset is trimmed once per part, at 1.8 V and 27 C with the clock running. The procedure shorts both inputs to the common mode through their 50 ohm source resistors and reads voutp minus voutn at the end of the hold phase. It first reads the offset at mid code, which is the offset before trim. It then searches the six bits from the MSB down, and keeps each bit whose trial code still leaves a positive offset, since a higher code lowers the output. A search on the sign alone can stop one LSB short of the zero crossing, so the search ends with the neighbour check. The offsets at the found code and the next code up are compared, and the smaller one is kept.
+
+The code is then held, unchanged, over 1.7 to 1.9 V and -40 to 85 C. The offset after trim is the largest magnitude over those nine conditions. The trim moves the output by the DAC current over the follower's gm, and gm moves with temperature, so a large untrimmed offset stays less well trimmed at the ends of the range.
+
+For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run below) had -3.104 mV before trim. The search read codes 32, 16, 24, 28, 30 and 29. The sign search ended at 28 (+0.568 mV), the neighbour check took 29 (-0.308 mV), and the worst held offset was 0.673 mV, at 1.9 V and -40 C. `make trim CORNER=tt SAMPLES=0` runs the procedure on the nominal part (musth/trim.py holds the search, musth/trim_bench.py the bench), and prints the offset before trim, the offset after trim and the code.
+
+## Results
+
+Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted core (Magic, capacitance only) inside the macro with the clock generator, trim DAC and bias block as schematics, and their rows are marked "extracted core". The row of signoff/musth_core.toml simulates the extracted core alone and is marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints, without the words "on the schematic" that it adds to every row of a configuration of kind models.
+
+The figures below are from a whole sign-off run of both configurations whose macro did not yet have the 20 fF wire load on vrst (added in commit e14b6b3). The table is made by `python3 doc/tables.py`, which reads build/signoff/musth/spec and build/signoff/musth_core/spec and rewrites it, and it is regenerated from each new run. The model is not built yet, so its two rows are not measured.
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | nominal |
+| ss_cold | slow | 1.7 V | -40 C | high |
+| ss_hot | slow | 1.7 V | 85 C | high |
+| ff_cold | fast | 1.9 V | -40 C | low |
+| ff_hot | fast | 1.9 V | 85 C | low |
+
+A row with `temp=85` or `vdd=1.9` in its corner sets that value over the corner's own, and "sample N" is mismatch sample N at that corner.
+
+<!-- results: generated by doc/tables.py from the run's spec folders, edits here are lost -->
+
+| Row | Limit | Worst | Unit | Corner | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89884 | V/V | tt | extracted core | `musth/spec/hold/tt` | met |
+| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.9096 | V/V | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
+| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | extracted core | `musth/spec/stress/tt` | met |
+| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.19 | % | ff_cold | extracted core | `musth/spec/stability/ff_cold` | met |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.15 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | extracted core | `musth/spec/trackbw/ss_hot` | met |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | extracted core | `musth/spec/trim/tt_sample_2` | met |
+| Trim range each way from mid code, differential output | at least 20 | 24.112 | mV | ss_cold | extracted core | `musth/spec/trimrange/ss_cold` | met |
+| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | extracted core | `musth/spec/noise/ff_cold_temp_85` | met |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9465 | V | ff_cold | extracted core | `musth/spec/stress/ff_cold` | met |
+| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | extracted core | `musth/spec/sfdr/tt` | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | not measured | dB |  |  |  | not measured |
+| SFDR stretch | at least 66 | 76.15 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met (stretch) |
+| Share of the model's 200-sample trim population within 1.5 mV | at least 99 | not measured | % |  |  |  | not measured (stretch) |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.05 | mV | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.48 | mV | ss_cold sample 7 | extracted core | `musth/spec/hold/ss_cold_sample_7` | met |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | extracted core | `musth/spec/hold/ss_cold_sample_10` | met |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | extracted core | `musth/spec/trim/ff_hot_sample_2` | met |
+| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9466 | V | ss_cold vdd=1.9 | extracted core | `musth/spec/stress/ss_cold_vdd_1.9` | met |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | extracted core | `musth/spec/trimrange/ss_cold_sample_2` | met |
+| Held gain of the extracted core alone, +-0.4 V differential DC inputs, clocks with real edges, loaded as in the macro | at least 0.75, at most 1 | 0.90961 | V/V | ss_cold | extracted | `musth_core/spec/core/ss_cold` | met |
+
+<!-- end of results -->
+
+The noise row is an estimate from two .noise runs, since ngspice has no periodic noise analysis. The plot below splits it by block at its worst corner. The track part is the sampled noise of S1, S2 and the 50 ohm sources through the follower, and the hold part is the noise of the followers, their current sources, the trim DAC and S3. `python3 doc/plots.py` makes it from the same run, and assigns each device of the extracted core to its block by its model and the labelled nets it touches.
+
+![Noise by block](noise_blocks.png)
+
+## Area
+
+The drawn core (both bootstrapped switches, the hold capacitors, S2, S3 and both followers with their current sources and output capacitors) is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2 in the same run). doc/layout.md describes it. The rest of the macro, which is the clock generator, the trim DAC, the bias block and the top-level wiring, is not drawn yet, so the macro's area is not known.
