@@ -34,6 +34,9 @@ def read_config(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from error
     rows = rows + config.get("spec", [])
+    for row in rows:
+        if "name" not in row or "." not in row.get("figure", ""):
+            raise TableError(f"{path}: a [[spec]] row without a name or a BENCH.NAME figure: {row}")
     extracted = any("layout" in cell and "parasitics" in cell for cell in config.get("cell", []))
     return rows, extracted
 
