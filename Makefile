@@ -3,7 +3,7 @@ CORNER ?= tt
 SAMPLES ?= 0
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ corners core trim test check
+.PHONY: typ corners core trim model test check
 
 typ:
 	signoff sim $(CONFIG) hold --corner tt
@@ -20,6 +20,11 @@ core:
 # SAMPLES=0 trims the nominal part; 2 or more run that many mismatch samples.
 trim:
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(SAMPLES)
+
+# The summary line of signoff sim is short, so the bench's own print follows it.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	cat build/signoff/musth.sim.model/spec/model/$(CORNER)/command.log
 
 test:
 	python3 -m pytest -q tests

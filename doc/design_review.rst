@@ -59,7 +59,7 @@ Findings on the plan
      - The model's SFDR would be compared with a different measurement.
      - moderate
      - The model is compared under the transistor bench's conditions, with a floor run at -20 dBFS.
-     - not built yet. The model bench is open in signoff/pending. A run at a 5 ps step and reltol = 1e-5 showed that the transistor spurs are not the integration's (design notes).
+     - model bench at tt, which runs the sfdr bench's deck beside its block runs. Model 88.44 dBc against 87.63 dBc on the transistors, 0.81 dB apart (row model_sfdr). The run at -20 dBFS puts the transistors' largest spur 36.8 dB under the third harmonic compared at -1 dBFS (design notes, Model).
 
 Cases from the second review
 ----------------------------
@@ -77,7 +77,7 @@ Three more cases were found by reading the plan and the specification. Each held
    * - 1
      - SFDR, track bandwidth and noise are bound to the extracted core, but the plan judged them only in a configuration of kind models with a schematic core.
      - A configuration of kind analog for musth_core that runs the sfdr, trackbw and noise benches with the extracted core inside the macro, at every corner.
-     - not built yet, because the core is not drawn. Open in signoff/pending.
+     - Every bench of signoff/musth.toml simulates the extracted core inside the macro (the core's [[cell]] entry with capacitance extraction), and signoff/musth_core.toml judges the drawn core alone with DRC, LVS and its held gain.
    * - 2
      - Nothing checked that the followers' current sources stay saturated at 1.7 V, ss, -40 C, at full scale with the trim at its ends.
      - The hold bench measures each source's Vsd minus Vdsat in track and hold, with full-scale inputs of both signs at codes 0, 32 and 63. Row source_margin holds it at 100 mV at every corner.

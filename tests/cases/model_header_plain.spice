@@ -1,0 +1,3 @@
+* header without the mismatch switch
+.option seed=1 reltol=1e-4
+.temp 27

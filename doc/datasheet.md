@@ -116,6 +116,30 @@ The noise row is an estimate from two .noise runs, since ngspice has no periodic
 
 ![Noise by block](noise_blocks.png)
 
+## Curves
+
+The held-output spectrum at typical is the sfdr bench's run on the extracted core, 64 coherent samples of a 70.625 MHz tone at -1 dBFS. Its largest spur is the third harmonic, which folds to 11.875 MHz.
+
+![Spectrum at typical](spectrum_tt.png)
+
+The track bandwidth comes from held samples of coherent tones from 50 ohm per side, at the fastest corner, at typical and at the slowest.
+
+![Track gain against frequency](trackbw.png)
+
+## Model
+
+The error and noise model (musth/model.py) gives the figures that are too long for transistor runs, a 1024-sample spectrum with noise and a trim population of 200 parts. The model bench takes its parameters from block runs at each corner on the same netlists as the other benches, so the extracted core: R(S1) against the input level with the track error it makes on the hold capacitor, the pedestal and the follower's static transfer, the offset against trim code with the DAC's simulated steps, the untrimmed spread of 20 mismatch samples, the sampled kT/C noise and the hold noise. At typical it runs the sfdr bench's deck beside its block runs, and row model_sfdr holds the model's SFDR within 3 dB of the transistors' under the same conditions. doc/design_notes.md gives the comparison, also at -20 dBFS, and the parameters.
+
+SFDR against input level below is the model's at typical, with its noise and without. Without noise the third harmonic falls 2 dB for each dB of level, and with noise a noise bin is the largest spur at every level of the sweep.
+
+![SFDR against input level](sfdr_levels.png)
+
+The offset before and after trim below shows the model's population at typical beside the transistor trim samples of the offset_trimmed row.
+
+![Offset before and after trim](trim_offsets.png)
+
 ## Area
+
+![Core layout](layout.png)
 
 The drawn core (both bootstrapped switches, the hold capacitors, S2, S3 and both followers with their current sources and output capacitors) is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2 in the same run). doc/layout.md describes it. The rest of the macro, which is the clock generator, the trim DAC, the bias block and the top-level wiring, is not drawn yet, so the macro's area is not known.

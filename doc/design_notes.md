@@ -138,7 +138,7 @@ The trackbw bench gave 399 MHz at ss_hot, against 400 MHz. An operating-point re
 
 ## SFDR floor
 
-At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2, output-capacitor and bootstrap changes, the CI run gives 76.6 dBc at ss_cold and up to 89.6 dBc at the other corners. The floor run at -20 dBFS that the model comparison needs is not done yet.
+At typical the first sfdr run gave 67.4 dBc SFDR and 58.6 dB SNDR, with spurs spread over many bins near -70 dBc. Rerunning the same deck with a 5 ps step and with reltol = 1e-5 changed no spur by more than 2 dB, so the spurs were the circuit's and not the integration's. After the S2, output-capacitor and bootstrap changes, the CI run gives 76.6 dBc at ss_cold and up to 89.6 dBc at the other corners. The floor run at -20 dBFS is in the Model section below. It puts the transistor floor 36.8 dB under the third harmonic at -1 dBFS.
 
 ## Clock generator
 
@@ -441,3 +441,45 @@ The hold bench of the whole macro with the extracted core at tt (`signoff sim si
 | right-plate wiring over its budget (`signoff extract signoff/musth_core.toml musth_core`) | the first extraction gave rightp 22.8 fF to vss and 16.0 fF to voutn besides 87.1 fF to its own left plate. About 5 fF is the substrate capacitance that Magic gives the four capm top plates, and erasing the follower from a copy of the layout took 12 fF of the rest away: its 24 gate fingers and their contact strip | the rightp bus is now 0.8 um of metal4 centred over a 3.0 um leftp bus, and the follower and current source have gate contacts on one side only. rightp now has 21.3 fF to vss, 13.8 fF to voutn, 4.3 fF to vrst, 2.9 fF to rightn and 2.0 fF to other nets. The 30 fF besides voutn is still 13 fF over the 17 fF that the 60 fF budget leaves, and open |
 
 The S1 gate carries 15.0 fF of wiring, which with the schematic's 62 fF stays inside the 80 fF that the bootstrap capacitor allows.
+
+## Model
+
+The error and noise model (musth/model.py) carries the figures that are too long for transistor runs in CI, the 1024-sample spectra and the 200-part trim population. Its parameters come from block runs that the model bench (musth/model_bench.py, bench `model` of signoff/musth.toml) makes at the corner being judged, on the same header and netlist as every other bench, so they see the extracted core.
+
+| Effect | Equation | Block run |
+|---|---|---|
+| track error | C_h dv_C/dt = (v_in - v_C) / (R_source + R(S1)(v_m) + R(S2)), with v_m the mean of S1's terminals | static run: 17 DC levels from -0.4 V to 0.4 V, one a clock cycle, with 100 uA probes into both left plates (R(S1)) and both right plates (R(S2)) in each track phase |
+| hold capacitor | C_h, the sum of the hold capacitor's MIM units | the units that the netlist connects between leftp and rightp, each simulated alone in an AC run |
+| pedestal | v_right = P(v_d), fifth order | static run, held right plates at the end of each hold phase |
+| follower | v_out = F(v_right), fifth order | static run, held outputs at the same instant |
+| offset against code | D(code, V, T) | operating points in track, every code at 1.8 V and 27 C and codes 16 to 48 at the other eight conditions |
+| untrimmed spread and its drift | delta of sigma from the samples, offset = D + delta (1 + kappa(V, T)) | operating points of 20 mismatch samples at mid code at nine conditions |
+| noise | gain sqrt(2 k T / C_h) from track, with the hold noise beside it | kT/C from C_h, and a .noise run of the hold state with the plates set by sources through 1 kH |
+
+The track error is integrated by RK4 over three input periods on a grid that holds every sampling phase, and the held sample is F(P(v_Cp - v_Cn)). The operating points in track give the held offset of the transient trim bench closely. At tt the nominal part reads -0.4527 mV against -0.4390 mV held, and mismatch samples 1 to 3 (the same seeds as the trim bench's samples) read 0.873, -3.112 and 0.252 mV against 0.878, -3.104 and 0.239 mV. An operating point takes a quarter of a second, where a held transient takes four.
+
+### Model against transistors
+
+The bench runs the sfdr bench's own deck (benches/sfdr.sp, 64 samples, bin 15, -1 dBFS, no noise) beside its block runs and compares the model under the same conditions. `signoff sim signoff/musth.toml model --corner tt,ss_cold` gave the table below. In both the third harmonic (bin 19) is the largest spur, and the model places it mostly in the follower's static transfer. Taken alone, R(S1) gives a third harmonic 21 dB under the model's whole figure at tt and 22 dB under it at ss, -40 C, and the follower's transfer one 2.6 dB and 1.8 dB under it. The pedestal's own cubic adds the rest.
+
+| Corner | Transistor SFDR (dBc) | Model SFDR (dBc) | Difference (dB) | R(S1) at 0.6 V (ohm) | Follower cubic (1/V2) |
+|---|---|---|---|---|---|
+| tt | 87.63 | 88.44 | 0.81 | 53.75 | -0.00092 |
+| ss, -40 C, 1.7 V | 76.14 | 75.67 | 0.47 | 54.38 | -0.0034 |
+
+At -20 dBFS (`signoff sim signoff/musth.toml model --corner tt --at level=-20`) both figures sit on their floors. The transistor spectrum's largest spur is bin 23 at -105.4 dBc, that is -125.4 dBFS, with the third harmonic at -108.4 dBc and the median bin at -113.1 dBc. The third harmonic compared at -1 dBFS is at -88.6 dBFS, so the transistor floor lies 36.8 dB below it, and the agreement at -1 dBFS is between two real third harmonics. The model, which has no numerical floor to speak of, gives 121.6 dBc there, as a third harmonic that falls 2 dB for each dB of level predicts.
+
+With the model's noise (149 uV at tt and 27 C) the 1024-sample spectrum at -1 dBFS gives 82.4 dBc SFDR and 63.3 dB SNDR at tt. The largest spur there is a noise bin, about 6 dB above the third harmonic.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| model 3.9 dB under the transistors at ss, -40 C, 1.7 V (first model run) | R(S1) read about 3 ohm low at both ends of the range, which gave the fit a curvature of -45 ohm/V2 and the track error a third harmonic of -73.5 dBc. Both ends are averaged with the first level, whose step from the warm-up cycles at mid scale was half the range wide and moved vrst enough to upset the probe's differencing. | the warm-up cycles sit at the first level, so every step is one level wide. The curvature fell to -2.5 ohm/V2 and the difference to 0.47 dB. |
+| the bench failed on the planted fault with a bootstrap capacitor at a tenth of its area | R(S1) rose to 450 to 1800 ohm, so the time constant of about 2 ns did not settle in the probe's 2.9 ns windows, and one reading came out negative | the planted fault draws the capacitor at a quarter of its area (below) |
+
+### Trim population
+
+The population draws 200 parts with seed 1 from the spread of the 20 mismatch samples, trims each by the search of musth/trim.py at 1.8 V and 27 C on D(code) + delta, and holds the code over 1.7 to 1.9 V and -40 to 85 C. At tt the spread is 1.477 mV, one LSB is 0.909 mV, and kappa lies between -0.005 and +0.004, so a part's mismatch offset hardly drifts and what moves is D. Every part ends within 1.5 mV, and the worst at 0.898 mV.
+
+### Planted fault
+
+tests/faults/boot_capacitor_quarter.patch draws and netlists the bootstrap capacitor 7 um square instead of 14 um. In the fault run of `signoff run signoff/musth.toml --only faults` at tt, R(S1) is 327 ohm at 0.6 V with a slope of 1255 ohm/V, the transistor SFDR is 45.18 dBc, the model's 64-sample SFDR 41.76 dBc and its 1024-sample SFDR 41.74 dBc, so row model_sfdr_long fails, as it does at the one corner where it runs. Where R(S1) dominates, the model stays within 3.4 dB of the transistors, on the pessimistic side. Its cubic fit of R(S1) leaves 11 ohm rms there, against 0.002 ohm in the design.
