@@ -130,7 +130,7 @@ The track bandwidth comes from held samples of coherent tones from 50 ohm per si
 
 The error and noise model (musth/model.py) gives the figures that are too long for transistor runs, a 1024-sample spectrum with noise and a trim population of 200 parts. The model bench takes its parameters from block runs at each corner on the same netlists as the other benches, so the extracted core: R(S1) against the input level with the track error it makes on the hold capacitor, the pedestal and the follower's static transfer, the offset against trim code with the DAC's simulated steps, the untrimmed spread of 20 mismatch samples, the sampled kT/C noise and the hold noise. At typical it runs the sfdr bench's deck beside its block runs, and row model_sfdr holds the model's SFDR within 3 dB of the transistors' under the same conditions. doc/design_notes.md gives the comparison, also at -20 dBFS, and the parameters.
 
-SFDR against input level below is the model's at typical, with its noise and without. Without noise the third harmonic falls 2 dB for each dB of level, and with noise a noise bin is the largest spur at every level of the sweep.
+SFDR against input level below is the model's at typical, with its noise and without. Without noise the third harmonic sets the SFDR down to about -12 dBFS and falls 2 dB for each dB of level. Below that a second harmonic of the held transfer, 102.7 dB under the carrier at -1 dBFS, takes over and falls 1 dB for each dB. With noise a noise bin is the largest spur at every level of the sweep.
 
 ![SFDR against input level](sfdr_levels.png)
 

@@ -467,7 +467,7 @@ The bench runs the sfdr bench's own deck (benches/sfdr.sp, 64 samples, bin 15, -
 | tt | 87.63 | 88.44 | 0.81 | 53.75 | -0.00092 |
 | ss, -40 C, 1.7 V | 76.14 | 75.67 | 0.47 | 54.38 | -0.0034 |
 
-At -20 dBFS (`signoff sim signoff/musth.toml model --corner tt --at level=-20`) both figures sit on their floors. The transistor spectrum's largest spur is bin 23 at -105.4 dBc, that is -125.4 dBFS, with the third harmonic at -108.4 dBc and the median bin at -113.1 dBc. The third harmonic compared at -1 dBFS is at -88.6 dBFS, so the transistor floor lies 36.8 dB below it, and the agreement at -1 dBFS is between two real third harmonics. The model, which has no numerical floor to speak of, gives 121.6 dBc there, as a third harmonic that falls 2 dB for each dB of level predicts.
+At -20 dBFS (`signoff sim signoff/musth.toml model --corner tt --at level=-20`) both figures sit on their floors. The transistor spectrum's largest spur is bin 23 at -105.4 dBc, that is -125.4 dBFS, with the third harmonic at -108.4 dBc and the median bin at -113.1 dBc. The third harmonic compared at -1 dBFS is at -88.6 dBFS, so the transistor floor lies 36.8 dB below it, and the agreement at -1 dBFS is between two real third harmonics. The model, which has no numerical floor to speak of, gives 121.6 dBc there. Its third harmonic has fallen to about 126 dBc, 2 dB for each dB of level, and a second harmonic of the fitted held transfer sets the figure. That second harmonic is 102.7 dB under the carrier at -1 dBFS, where the transistor spectrum shows bin 30 at 104.3 dB under it.
 
 With the model's noise (149 uV at tt and 27 C) the 1024-sample spectrum at -1 dBFS gives 82.4 dBc SFDR and 63.3 dB SNDR at tt. The largest spur there is a noise bin, about 6 dB above the third harmonic.
 
