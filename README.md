@@ -20,7 +20,7 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit e14b6b3, whose circuits and layout are unchanged here, at the five corners of the specification. It ended SIGNOFF OPEN, with only the model row open. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, so every figure below is from the extracted core, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The model is not built yet.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit 3b7cb92, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending is empty. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,9 +35,9 @@ The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole s
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | 151.6 | 173.4 | met on the schematic |
 | Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9457 | V | ff_cold | 1.7405 | 1.9457 | met on the schematic |
 | Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | 1.9147 | 1.9147 | met on the schematic |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 |  | dB |  |  |  | not measured |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.81 | dB | tt | 0.81 | 0.81 | met on the schematic |
 | SFDR stretch | at least 66 | 76.14 | dBc | ss_cold | 76.14 | 87.85 | met on the schematic (stretch) |
-| Share of the model's 200-sample trim population within 1.5 mV | at least 99 |  | % |  |  |  | not measured (stretch) |
+| Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
 | Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.07 | mV | ss_cold | 138.07 | 671.65 | met on the schematic |
 | Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | 0.33177 | 0.35252 | met on the schematic |
 | Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.53 | mV | ss_cold sample 7 | 129.53 | 160.34 | met on the schematic |
@@ -45,12 +45,13 @@ The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole s
 | Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | 0.161 | 0.696 | met on the schematic |
 | Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9459 | V | ss_cold vdd=1.9 | 1.7401 | 1.9459 | met on the schematic |
 | Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | 23.475 | 24.743 | met on the schematic |
+| Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.41 | dBc | tt | 82.41 | 82.41 | met on the schematic |
 
 The drawn core alone passes `signoff run signoff/musth_core.toml` (SIGNOFF PASS in the same run): no DRC error, an LVS match, its planted fault caught, and a held gain of 0.887 to 0.910 on the extracted core at the five corners (row core_function). It is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2). doc/layout.md describes it.
 
 ![Core layout](doc/layout.png)
 
-The plots below were made by `python3 doc/plots.py` from the same run, and the layout picture by `$PYTHON_EXE doc/layout_png.py` from its GDS: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
+The plots below and those of the datasheet were made by `python3 doc/plots.py` from the same run, and the layout picture by `$PYTHON_EXE doc/layout_png.py` from its GDS: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
 
 ![Spectrum at typical](doc/spectrum_tt.png)
 
@@ -83,7 +84,7 @@ The plots below were made by `python3 doc/plots.py` from the same run, and the l
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-The whole CI run (`.ci/run` in a clean clone with an empty HOME, pytest, the core's drawing and the whole sign-off of both configurations) took 17 min 33 s on 8 cores.
+In the CI run (`.ci/run` in a clean clone with an empty HOME), `make check` (pytest, the core's drawing and the whole sign-off of both configurations) took 1159 s, 19 min 19 s, on 8 cores.
 
 ## Files
 

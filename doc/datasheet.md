@@ -71,7 +71,7 @@ For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run b
 
 Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted core (Magic, capacitance only) inside the macro with the clock generator, trim DAC and bias block as schematics, and their rows are marked "extracted core". The row of signoff/musth_core.toml simulates the extracted core alone and is marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints, without the words "on the schematic" that it adds to every row of a configuration of kind models.
 
-The figures below are from a whole sign-off run of both configurations whose macro did not yet have the 20 fF wire load on vrst (added in commit e14b6b3). The table is made by `python3 doc/tables.py`, which reads build/signoff/musth/spec and build/signoff/musth_core/spec and rewrites it, and it is regenerated from each new run. The model is not built yet, so its two rows are not measured.
+The figures below are from the whole sign-off run of both configurations that `.ci/run` made on 2026-12-25 in a clean clone of commit 3b7cb92, which ended SIGNOFF PASS on both. The table is made by `python3 doc/tables.py`, which reads build/signoff/musth/spec and build/signoff/musth_core/spec and rewrites it, and it is regenerated from each new run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -90,24 +90,25 @@ A row with `temp=85` or `vdd=1.9` in its corner sets that value over the corner'
 | Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89884 | V/V | tt | extracted core | `musth/spec/hold/tt` | met |
 | Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.9096 | V/V | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
 | Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | extracted core | `musth/spec/stress/tt` | met |
-| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.19 | % | ff_cold | extracted core | `musth/spec/stability/ff_cold` | met |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.15 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met |
+| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.23 | % | ff_cold | extracted core | `musth/spec/stability/ff_cold` | met |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.14 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met |
 | Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | extracted core | `musth/spec/trackbw/ss_hot` | met |
 | Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | extracted core | `musth/spec/trim/tt_sample_2` | met |
-| Trim range each way from mid code, differential output | at least 20 | 24.112 | mV | ss_cold | extracted core | `musth/spec/trimrange/ss_cold` | met |
+| Trim range each way from mid code, differential output | at least 20 | 24.113 | mV | ss_cold | extracted core | `musth/spec/trimrange/ss_cold` | met |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | extracted core | `musth/spec/noise/ff_cold_temp_85` | met |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9465 | V | ff_cold | extracted core | `musth/spec/stress/ff_cold` | met |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9457 | V | ff_cold | extracted core | `musth/spec/stress/ff_cold` | met |
 | Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | extracted core | `musth/spec/sfdr/tt` | met |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | not measured | dB |  |  |  | not measured |
-| SFDR stretch | at least 66 | 76.15 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met (stretch) |
-| Share of the model's 200-sample trim population within 1.5 mV | at least 99 | not measured | % |  |  |  | not measured (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.05 | mV | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.81 | dB | tt | model | `musth/spec/model/tt` | met |
+| SFDR stretch | at least 66 | 76.14 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met (stretch) |
+| Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | model | `musth/spec/model/tt` | met (stretch) |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.07 | mV | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
 | Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.48 | mV | ss_cold sample 7 | extracted core | `musth/spec/hold/ss_cold_sample_7` | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.53 | mV | ss_cold sample 7 | extracted core | `musth/spec/hold/ss_cold_sample_7` | met |
 | Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | extracted core | `musth/spec/hold/ss_cold_sample_10` | met |
 | Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | extracted core | `musth/spec/trim/ff_hot_sample_2` | met |
-| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9466 | V | ss_cold vdd=1.9 | extracted core | `musth/spec/stress/ss_cold_vdd_1.9` | met |
+| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9459 | V | ss_cold vdd=1.9 | extracted core | `musth/spec/stress/ss_cold_vdd_1.9` | met |
 | Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | extracted core | `musth/spec/trimrange/ss_cold_sample_2` | met |
+| Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.41 | dBc | tt | model | `musth/spec/model/tt` | met |
 | Held gain of the extracted core alone, +-0.4 V differential DC inputs, clocks with real edges, loaded as in the macro | at least 0.75, at most 1 | 0.90961 | V/V | ss_cold | extracted | `musth_core/spec/core/ss_cold` | met |
 
 <!-- end of results -->

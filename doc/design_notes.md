@@ -467,6 +467,16 @@ The bench runs the sfdr bench's own deck (benches/sfdr.sp, 64 samples, bin 15, -
 | tt | 87.63 | 88.44 | 0.81 | 53.75 | -0.00092 |
 | ss, -40 C, 1.7 V | 76.14 | 75.67 | 0.47 | 54.38 | -0.0034 |
 
+The CI run of commit 3b7cb92 runs the model bench at all five corners, because the trim population's stretch row is judged at each, and its comparison at the other three corners is below. Row model_sfdr judges typical alone.
+
+| Corner | Transistor SFDR (dBc) | Model SFDR (dBc) | Difference (dB) |
+|---|---|---|---|
+| ss, 85 C, 1.7 V | 83.68 | 81.15 | 2.52 |
+| ff, -40 C, 1.9 V | 81.11 | 94.80 | 13.69 |
+| ff, 85 C, 1.9 V | 87.85 | 89.15 | 1.30 |
+
+At ff, -40 C, 1.9 V the model misses an effect. The transistor spectrum there has its third harmonic at -81.1 dBc with four more spurs from -86.6 to -89.3 dBc (bins 11, 21, 5 and 17, of which only bin 11 is a low harmonic), while the model's static transfer and R(S1) together give a third harmonic of -94.8 dBc. The run at a finer step that tells a numerical floor from the circuit's spurs is below.
+
 At -20 dBFS (`signoff sim signoff/musth.toml model --corner tt --at level=-20`) both figures sit on their floors. The transistor spectrum's largest spur is bin 23 at -105.4 dBc, that is -125.4 dBFS, with the third harmonic at -108.4 dBc and the median bin at -113.1 dBc. The third harmonic compared at -1 dBFS is at -88.6 dBFS, so the transistor floor lies 36.8 dB below it, and the agreement at -1 dBFS is between two real third harmonics. The model, which has no numerical floor to speak of, gives 121.6 dBc there. Its third harmonic has fallen to about 126 dBc, 2 dB for each dB of level, and a second harmonic of the fitted held transfer sets the figure. That second harmonic is 102.7 dB under the carrier at -1 dBFS, where the transistor spectrum shows bin 30 at 104.3 dB under it.
 
 With the model's noise (149 uV at tt and 27 C) the 1024-sample spectrum at -1 dBFS gives 82.4 dBc SFDR and 63.3 dB SNDR at tt. The largest spur there is a noise bin, about 6 dB above the third harmonic.
@@ -478,7 +488,22 @@ With the model's noise (149 uV at tt and 27 C) the 1024-sample spectrum at -1 dB
 
 ### Trim population
 
-The population draws 200 parts with seed 1 from the spread of the 20 mismatch samples, trims each by the search of musth/trim.py at 1.8 V and 27 C on D(code) + delta, and holds the code over 1.7 to 1.9 V and -40 to 85 C. At tt the spread is 1.477 mV, one LSB is 0.909 mV, and kappa lies between -0.005 and +0.004, so a part's mismatch offset hardly drifts and what moves is D. Every part ends within 1.5 mV, and the worst at 0.898 mV.
+The population draws 200 parts with seed 1 from the spread of the 20 mismatch samples, trims each by the search of musth/trim.py at 1.8 V and 27 C on D(code) + delta, and holds the code over 1.7 to 1.9 V and -40 to 85 C. At tt the spread is 1.477 mV, one LSB is 0.909 mV, and kappa lies between -0.005 and +0.004, so a part's mismatch offset hardly drifts and what moves is D. Every part ends within 1.5 mV, and the worst at 0.898 mV. The same procedure on the model's first ten mismatch samples, whose seeds are those of the trim bench's samples, picks the code that the transistor trim bench picks in all ten (CI run of commit 3b7cb92, tt).
+
+| Sample | Before, transistors (mV) | Before, model (mV) | Code | After, transistors (mV) | After, model (mV) |
+|---|---|---|---|---|---|
+| 1 | 0.878 | 0.873 | 33 | 0.252 | 0.190 |
+| 2 | -3.104 | -3.112 | 29 | 0.673 | 0.768 |
+| 3 | 0.239 | 0.252 | 32 | 0.280 | 0.327 |
+| 4 | -0.473 | -0.483 | 31 | 0.373 | 0.472 |
+| 5 | 1.343 | 1.300 | 33 | 0.643 | 0.618 |
+| 6 | 0.281 | 0.265 | 32 | 0.360 | 0.340 |
+| 7 | 1.375 | 1.361 | 34 | 0.672 | 0.708 |
+| 8 | 0.167 | 0.138 | 32 | 0.252 | 0.213 |
+| 9 | -0.559 | -0.570 | 31 | 0.398 | 0.386 |
+| 10 | 0.668 | 0.693 | 33 | 0.413 | 0.367 |
+
+The model's offset after trim lies within 0.1 mV of the transistors' in every sample. The difference is the drift, which the model takes from the nominal part and from a gain on the mismatch offset, while each transistor sample drifts in its own way. At every corner the population's spread is 1.475 to 1.488 mV and its worst part 0.887 to 0.960 mV.
 
 ### Planted fault
 
