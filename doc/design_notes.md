@@ -475,7 +475,7 @@ The CI run of commit 3b7cb92 runs the model bench at all five corners, because t
 | ff, -40 C, 1.9 V | 81.11 | 94.80 | 13.69 |
 | ff, 85 C, 1.9 V | 87.85 | 89.15 | 1.30 |
 
-At ff, -40 C, 1.9 V the model misses an effect. The transistor spectrum there has its third harmonic at -81.1 dBc with four more spurs from -86.6 to -89.3 dBc (bins 11, 21, 5 and 17, of which only bin 11 is a low harmonic), while the model's static transfer and R(S1) together give a third harmonic of -94.8 dBc. The run at a finer step that tells a numerical floor from the circuit's spurs is below.
+At ff, -40 C, 1.9 V the transistor figure is the integration's. Its spectrum has the third harmonic at -81.1 dBc with four more spurs from -86.6 to -89.3 dBc (bins 11, 21, 5 and 17, which only a sharp nonlinearity would put so high), and after the fundamental and the low harmonics are removed the held samples keep 25 uV rms of sample-to-sample scatter, largest where the input slews fastest, as a sampling instant that moves by about half a picosecond would give. We reran the CI run's own deck of that corner with `ngspice -b` at a 5 ps step and reltol = 1e-5 in place of 20 ps and 1e-4. The scatter fell to 0.1 uV rms, the other spurs went below -122 dBc, and the SFDR rose to 95.24 dBc with the third harmonic at -95.2 dBc, 0.44 dB from the model's 94.80 dBc. The sign-off figure at that corner is thus 14 dB pessimistic, and the sfdr row and its stretch row still pass on it. The same rerun at tt gave 88.01 dBc against 87.63 dBc, with the second harmonic at -102.6 dBc where the model has -102.7 dBc, so the compared figure at typical carries 0.4 dB of the integration. At ss, 85 C, 1.7 V it gave 83.66 dBc against 83.68 dBc, so there the model is 2.5 dB pessimistic on a settled transistor figure. A 5 ps step takes three times the CPU of the sfdr bench's 20 ps, so the sign-off bench keeps 20 ps.
 
 At -20 dBFS (`signoff sim signoff/musth.toml model --corner tt --at level=-20`) both figures sit on their floors. The transistor spectrum's largest spur is bin 23 at -105.4 dBc, that is -125.4 dBFS, with the third harmonic at -108.4 dBc and the median bin at -113.1 dBc. The third harmonic compared at -1 dBFS is at -88.6 dBFS, so the transistor floor lies 36.8 dB below it, and the agreement at -1 dBFS is between two real third harmonics. The model, which has no numerical floor to speak of, gives 121.6 dBc there. Its third harmonic has fallen to about 126 dBc, 2 dB for each dB of level, and a second harmonic of the fitted held transfer sets the figure. That second harmonic is 102.7 dB under the carrier at -1 dBFS, where the transistor spectrum shows bin 30 at 104.3 dB under it.
 
