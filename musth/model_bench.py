@@ -1,7 +1,6 @@
 """Model bench: block runs at one corner, the error and noise model, and the transistor SFDR beside it."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -11,9 +10,10 @@ import time
 import numpy as np
 
 from musth import model
+from musth.netlist import NetlistError, logical_lines, parse
 from musth.spectrum import sfdr_sndr
 from musth.trim import TrimError
-from musth.waveforms import WaveformError, read_columns, read_samples
+from musth.waveforms import WaveformError, read_columns, read_samples, read_values
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -337,27 +337,17 @@ def read_hold_noise(path):
 def hold_capacitor_units(netlist):
     """(W, L) of each MIM unit between a left and a right plate in the core's subcircuit."""
     try:
-        with open(netlist) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BlockError(f"cannot read {netlist}: {error}") from error
+        subckts, _ = parse(logical_lines(str(netlist)))
+    except NetlistError as error:
+        raise BlockError(str(error)) from error
     units = {"p": [], "n": []}
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == "musth_core"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in fields:
-            nets = set(fields[1:3])
-            sizes = dict(field.lower().split("=", 1) for field in fields[3:] if "=" in field)
-            for side in ("p", "n"):
-                if nets == {f"left{side}", f"right{side}"}:
-                    units[side].append((float(sizes["w"]), float(sizes["l"])))
+    for _, nets, model, parameters in subckts.get("musth_core", ((), [], []))[1]:
+        for side in ("p", "n"):
+            if model == "sky130_fd_pr__cap_mim_m3_1" and set(nets) == {f"left{side}", f"right{side}"}:
+                try:
+                    units[side].append((float(parameters["w"]), float(parameters["l"])))
+                except (KeyError, ValueError):
+                    raise BlockError(f"{netlist}: a hold capacitor unit without W and L") from None
     if not units["p"] or sorted(units["p"]) != sorted(units["n"]):
         raise BlockError(f"{netlist}: hold capacitors {units} are missing or unequal")
     return units["p"]
@@ -398,30 +388,6 @@ def read_offsets(path, points):
             raise BlockError(f"{path} has no {name}")
         offsets.setdefault(condition, {})[code] = values[name]
     return offsets
-
-
-def read_values(path):
-    """name = number lines that ngspice printed, as {name: value}; any other line fails."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from error
-    values = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        try:
-            value = float(match.group(2)) if match else None
-        except ValueError:
-            value = None
-        if value is None or not math.isfinite(value):
-            raise BlockError(f"{path}:{number}: not 'name = number': {line!r}")
-        values[match.group(1).lower()] = value
-    if not values:
-        raise BlockError(f"{path} holds no values")
-    return values
 
 
 def capacitor_lines(units):
@@ -557,7 +523,7 @@ def main(argv=None):
         sfdr_long, sndr_long = noisy[sweep.index(arguments.level)]
 
         # trim population
-        trim = (TRIM_CONDITION[0], TRIM_CONDITION[1])
+        trim = TRIM_CONDITION
         deltas = np.array([sample[trim] - nominal[trim][MID_CODE] for sample in samples])
         sigma = float(np.sqrt(np.mean(deltas ** 2)))
         kappa = {condition: (0.0 if condition == trim else model.drift_gain(

@@ -1,7 +1,6 @@
 """Flatten our SPICE hierarchy down to the kit's MOS devices."""
 
 import os
-import re
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8": ("n", 0.6),
@@ -17,6 +16,22 @@ class NetlistError(ValueError):
     pass
 
 
+def joined_lines(raw, source):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for line in raw:
+        stripped = line.split(";")[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{source}: continuation with nothing before it")
+            lines[-1] += " " + stripped[1:]
+            continue
+        lines.append(stripped)
+    return lines
+
+
 def logical_lines(path, seen=None):
     """Lines of a SPICE file with continuations joined, comments dropped and includes read."""
     seen = seen if seen is not None else set()
@@ -30,20 +45,8 @@ def logical_lines(path, seen=None):
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error}") from error
 
-    lines = []
-    for line in raw[1:] if path.endswith(".sp") else raw:
-        stripped = line.split(";")[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}: continuation with nothing before it")
-            lines[-1] += " " + stripped[1:]
-            continue
-        lines.append(stripped)
-
     expanded = []
-    for line in lines:
+    for line in joined_lines(raw[1:] if path.endswith(".sp") else raw, path):
         words = line.split()
         if words[0].lower() == ".include" and len(words) > 1:
             target = words[1].strip("\"'")
@@ -57,7 +60,10 @@ def logical_lines(path, seen=None):
 
 
 def parse(lines):
-    """Return ({subckt: (ports, [instances])}, top-level instances); an instance is (name, nodes, model)."""
+    """Return ({subckt: (ports, [instances], [other elements])}, top-level instances).
+
+    An instance is (name, nodes, model, {parameter: value}), and another element is its line.
+    """
     subckts = {}
     top = []
     current = None
@@ -71,7 +77,7 @@ def parse(lines):
             # As in ngspice, the first definition of a name wins and later ones are ignored.
             skipping = current in subckts
             if not skipping:
-                subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+                subckts[current] = ([w for w in words[2:] if "=" not in w], [], [])
             continue
         if words[0] == ".ends":
             if current is None:
@@ -84,8 +90,11 @@ def parse(lines):
             positional = [w for w in words[1:] if "=" not in w]
             if len(positional) < 2:
                 raise NetlistError(f"garbled instance {line!r}")
-            instance = (words[0], positional[:-1], positional[-1])
+            parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            instance = (words[0], positional[:-1], positional[-1], parameters)
             (subckts[current][1] if current is not None else top).append(instance)
+        elif current is not None and not words[0].startswith("."):
+            subckts[current][2].append(line)
     if current is not None:
         raise NetlistError(f".subckt {current} has no .ends")
     return subckts, top
@@ -97,7 +106,7 @@ def devices(path, prefix):
     found = []
 
     def walk(instances, mapping, where):
-        for name, nodes, model in instances:
+        for name, nodes, model, _ in instances:
             local = [node if node in GROUNDS else mapping(node) for node in nodes]
             label = f"{where}.{name}" if where else name
             if model in MOS_MODELS:
@@ -106,7 +115,7 @@ def devices(path, prefix):
                 kind, threshold = MOS_MODELS[model]
                 found.append((label, kind, threshold, *local))
             elif model in subckts:
-                ports, body = subckts[model]
+                ports, body, _ = subckts[model]
                 if len(ports) != len(local):
                     raise NetlistError(f"{label}: {len(local)} nodes for {model} with {len(ports)} ports")
                 table = dict(zip(ports, local))

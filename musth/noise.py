@@ -5,7 +5,9 @@ import math
 import re
 import sys
 
-LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+from musth import waveforms
+from musth.netlist import NetlistError, joined_lines, parse
+
 GRAND_TOTAL = "onoise_total"
 AGREEMENT = 0.02
 CHECKED = [("gate_p_tran", "gate_p_op"), ("gate_n_tran", "gate_n_op"), ("resistance_tran", "resistance_op")]
@@ -17,24 +19,12 @@ class NoiseError(ValueError):
 
 def read_values(path):
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error}") from error
-    values = {}
-    for number, line in enumerate(lines, 1):
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise NoiseError(f"{path}:{number}: not 'name = value': {line!r}")
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise NoiseError(f"{path}:{number}: not a number: {line!r}") from error
-        if not math.isfinite(value) or (value < 0 and match.group(1).startswith("onoise")):
-            raise NoiseError(f"{path}:{number}: bad value {value}")
-        values[match.group(1).lower()] = value
+        values = waveforms.read_values(path)
+    except waveforms.WaveformError as error:
+        raise NoiseError(str(error)) from error
+    negative = [name for name, value in values.items() if name.startswith("onoise") and value < 0]
+    if negative:
+        raise NoiseError(f"{path}: {negative[0]} is negative")
     return values
 
 
@@ -60,30 +50,22 @@ HALF = {"vinp": "p", "leftp": "p", "rightp": "p", "gatep": "p", "voutn": "p",
 
 def subcircuit_devices(text, name="musth_core"):
     """Instances of one subcircuit of a netlist: {instance: (model, nets)}, names in lower case."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    try:
+        subckts, _ = parse(joined_lines(text.splitlines(), name))
+    except NetlistError as error:
+        raise NoiseError(f"{name}: {error}") from error
+    if name not in subckts:
+        raise NoiseError(f"no complete subcircuit {name} in the netlist")
+    _, instances, others = subckts[name]
+    strange = [line for line in others if not line.lower().startswith("c")]
+    if strange:
+        raise NoiseError(f"{name}: unexpected element {strange[0]!r}")
     devices = {}
-    inside = False
-    for line in lines:
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-        elif inside and words[0] == ".ends":
-            return devices
-        elif inside and words[0].startswith("x"):
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 3:
-                raise NoiseError(f"{name}: cannot read {line.strip()!r}")
-            devices[words[0]] = (positional[-1], positional[:-1])
-        elif inside and not words[0].startswith("c"):
-            raise NoiseError(f"{name}: unexpected element {line.strip()!r}")
-    raise NoiseError(f"no complete subcircuit {name} in the netlist")
+    for instance, nets, model, _ in instances:
+        if len(nets) < 2:
+            raise NoiseError(f"{name}: cannot read {instance} {' '.join(nets)} {model}")
+        devices[instance] = (model, nets)
+    return devices
 
 
 def core_blocks(text, name="musth_core"):

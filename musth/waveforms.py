@@ -1,5 +1,8 @@
 """Readers for the files that the benches write."""
 
+import math
+import re
+
 import numpy as np
 
 
@@ -35,6 +38,33 @@ def read_columns(path, columns=None):
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: data is not finite")
     return data
+
+
+def read_values(path):
+    """The 'name = number' lines that a bench printed, as {name in lower case: value}.
+
+    Blank lines are skipped, and any other line fails.
+    """
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    values = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise WaveformError(f"{path}:{number}: not 'name = number': {line!r}")
+        values[match.group(1).lower()] = value
+    if not values:
+        raise WaveformError(f"{path} holds no values")
+    return values
 
 
 def read_samples(path, count):

@@ -150,11 +150,11 @@ def test_offsets_are_read_by_condition_and_code():
 
 def test_missing_or_garbled_block_results_fail(tmp_path):
     points = [((1.8, 27), 32)]
-    with pytest.raises(BlockError):
+    with pytest.raises(WaveformError):
         model_bench.read_offsets(CASES / "model_offsets_garbled.txt", points)
     with pytest.raises(BlockError):
         model_bench.read_offsets(CASES / "model_offsets.txt", [((1.9, 85), 32)])
-    with pytest.raises(BlockError):
+    with pytest.raises(WaveformError):
         model_bench.read_offsets(tmp_path / "absent.txt", points)
     with pytest.raises(BlockError):
         model_bench.read_hold_noise(CASES / "model_offsets.txt")

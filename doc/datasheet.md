@@ -119,6 +119,8 @@ The noise row is an estimate from two .noise runs, since ngspice has no periodic
 
 ## Curves
 
+The plots of this datasheet are made by `python3 doc/plots.py` from the spec folder of the run above, and the layout picture by `$PYTHON_EXE doc/layout_png.py` from that run's GDS.
+
 The held-output spectrum at typical is the sfdr bench's run on the extracted core, 64 coherent samples of a 70.625 MHz tone at -1 dBFS. Its largest spur is the third harmonic, which folds to 11.875 MHz.
 
 ![Spectrum at typical](spectrum_tt.png)
