@@ -20,7 +20,7 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit 3b7cb92, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending is empty. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit 7bc7870, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending is empty. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-In the CI run (`.ci/run` in a clean clone with an empty HOME), `make check` (pytest, the core's drawing and the whole sign-off of both configurations) took 1159 s, 19 min 19 s, on 8 cores.
+In the CI run (`.ci/run` in a clean clone with an empty HOME), `make check` (pytest, the core's drawing and the whole sign-off of both configurations) took 1281 s, 21 min 21 s, on 8 cores.
 
 ## Files
 

@@ -71,7 +71,7 @@ For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run b
 
 Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted core (Magic, capacitance only) inside the macro with the clock generator, trim DAC and bias block as schematics, and their rows are marked "extracted core". The row of signoff/musth_core.toml simulates the extracted core alone and is marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints, without the words "on the schematic" that it adds to every row of a configuration of kind models.
 
-The figures below are from the whole sign-off run of both configurations that `.ci/run` made on 2026-12-25 in a clean clone of commit 3b7cb92, which ended SIGNOFF PASS on both. The table is made by `python3 doc/tables.py`, which reads build/signoff/musth/spec and build/signoff/musth_core/spec and rewrites it, and it is regenerated from each new run.
+The figures below are from the whole sign-off run of both configurations that `.ci/run` made on 2026-12-25 in a clean clone of commit 7bc7870, which ended SIGNOFF PASS on both. The table is made by `python3 doc/tables.py`, which reads build/signoff/musth/spec and build/signoff/musth_core/spec and rewrites it, and it is regenerated from each new run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
