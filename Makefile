@@ -3,19 +3,29 @@ CORNER ?= tt
 SAMPLES ?= 0
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ corners core trim model test check
+BLOCKS := clkgen trimdac bias
+
+.PHONY: typ corners layout core $(BLOCKS) trim model test check
 
 typ:
 	signoff sim $(CONFIG) hold --corner tt
 	signoff sim $(CONFIG) sfdr --corner tt
 
-corners: core
+corners: layout
 	signoff run $(CONFIG)
 
 core:
 	mkdir -p build
 	$(MAGIC) layout/musth_core.tcl > build/musth_core.magic.log 2>&1 || (tail -20 build/musth_core.magic.log; exit 1)
 	test -s build/musth_core.gds
+
+# Each block other than the core is built in a folder of its own under build/.
+$(BLOCKS):
+	mkdir -p build/$@
+	$(MAGIC) layout/$@.tcl > build/$@/magic.log 2>&1 || (tail -20 build/$@/magic.log; exit 1)
+	test -s build/$@/$@.gds
+
+layout: core $(BLOCKS)
 
 # SAMPLES=0 trims the nominal part; 2 or more run that many mismatch samples.
 trim:
@@ -29,7 +39,7 @@ model:
 test:
 	python3 -m pytest -q tests
 
-check: test core
+check: test layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || exit 1; \
 	done

@@ -125,8 +125,4 @@ XChld_drive hld_drive vss sky130_fd_pr__cap_mim_m3_1 W=2.65 L=2.65
 XMhld2p hld hld_drive vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 XMhld2n hld hld_drive vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* wire loads
-* clock line from the macro pin, about 16 fF
-XCwire_clk clk vss sky130_fd_pr__cap_mim_m3_1 W=2.8 L=2.8
-
 .ends clkgen

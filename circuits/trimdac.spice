@@ -63,12 +63,4 @@ XMinvp4 complement4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0
 XMinvn5 complement5 trim5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinvp5 complement5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Wire loads
-* About 80 um of metal to each follower output, 8 fF.
-XCwire_voutp voutp vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCwire_voutn voutn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-* About 80 um of metal from the bias block, 8 fF.
-XCwire_vbn vbn vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-XCwire_vbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
-
 .ends trimdac
