@@ -3,54 +3,42 @@
 .subckt bootswitch in out gate trk hld vdd vss
 
 * clock inverter
-* trkb rises in 0.19 to 0.37 ns as trk falls and turns M10 on. The weak nfet lets it fall over
-* 0.22 to 0.57 ns as trk rises, so that M10 still holds the S1 gate while p falls and M8 takes over.
-* At W = 1.5 M10 let go first, the fall of p pulled the floating gate 59 mV below vss, and M7 saw
-* 1.963 V at ss, -40 C, 1.9 V. At W = 0.5 M10 fought M8 for longer and the boost at typical fell
-* by 23 mV, against 2 mV at W = 0.7.
+* The strong pfet turns M10 on fast as trk falls. The weak nfet lets trkb fall slowly as trk rises,
+* so that M10 still holds the S1 gate while p falls and M8 takes over.
 XMinvp trkb trk vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMinvn trkb trk vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* 40 fF on trkb. Without it the trk edge kicks trkb above vdd through the overlap capacitance,
-* and M10's turn-off kicks mid below vss. With trk edges slowed to 70 ps at ff, trkb still
-* went 65 to 85 mV above vdd without it.
+* 40 fF keeps the trk edges from kicking trkb above vdd through the overlap capacitance.
 XCtrkb trkb vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
 * clock doubler
 * The cross-coupled pair keeps n1 and n2 between vdd and about 1.7 vdd, so M3 sees less than vdd
 * from gate to source. It starts from zero charge because each side conducts once its partner's
 * node rises.
-* M1, M2 and M3 share a p-well in a deep n-well, tied to vdd. Their gates reach 1.75 vdd over sources
-* at vdd, so with the body at vss a gate passing 2.5 V at turn-off would see over 1.95 V to the body.
+* M1, M2 and M3 share a p-well in a deep n-well tied to vdd, since their gates rise 0.75 vdd above
+* their sources and would see over 1.95 V to a body at vss.
 XM1 vdd n2 n1 vdd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 vdd n1 n2 vdd sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 50 fF, ten times the M3 gate and M1/M2 junctions
-* C2 is kicked by hld rather than by the inverted trk. hld rises after the top plate has
-* recovered from the gate discharge and falls before trk rises. With the inverted trk, M3 saw
-* 2.56 V from gate to source at the first hold after power-up, when the top plate is still low.
+* C2 is kicked by hld, which rises only after the top plate has recovered from the gate discharge.
 XC1 n1 trk sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XC2 n2 hld sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-* 12.5 fF from each pumped node to vss divides the pump step to about 0.75 vdd. With the full
-* step, n1 rose a whole supply above n2 at each trk edge, and M1 and M2 saw 1.95 V from gate
-* to source at 1.9 V. At ss, -40 C, 1.7 V n2 still sits 1.26 V over the refilled top plate,
-* so the top plate reaches vdd, and the boost, R(S1) and the start-up are unchanged.
+* 12.5 fF from each pumped node to vss divides the pump step to about 0.75 vdd, so n1 never stands
+* a whole supply above n2, while n2 still lifts M3's gate far enough to refill the top plate to vdd.
 XC1div n1 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 XC2div n2 vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5
 
 * bootstrap capacitor charge in hold
-* M3 refills the top plate in 12 ns, M12 grounds the bottom plate. M12 is W = 12 because it also
-* holds the bottom plate while the gate charges at the start of track; at W = 6 the plate dipped
-* 0.11 V below vss at ff, 85 C, and M5 saw 2.01 V.
+* M3 refills the top plate in 12 ns, M12 grounds the bottom plate. M12 is wide because it also
+* holds the bottom plate while the gate charges at the start of track.
 XM3 vdd n2 top vdd sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM12 bottom release vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * delayed bottom-plate release
 * M12 lets go of the bottom plate about 0.2 ns after trk rises, once the gate has charged and M11
-* conducts. Released with trk, the capacitor floats while it charges the gate, and the bottom plate
-* fell 0.6 V below vss at ff, -40 C. The weak nfet delays only that edge.
+* conducts, so the capacitor never floats. The weak nfet delays only that edge.
 XMreleasep release trk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreleasen release trk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 20 fF keeps the trk edges from kicking release past the rails through the overlap capacitance.
-* Without it release still went 70 mV past vdd with the present trk edges.
 XCrelease release vss sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2
 
 * 400 fF, more than five times the 70 fF on the gate node, so the gate reaches vin + 0.84 vdd
@@ -64,8 +52,7 @@ XM4 p gate top top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM5 p trk bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M6 parks p at vdd in hold. Without it M8 and M9 can latch with the gate near 0.85 V at ss, 85 C.
 XM6 p trk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 35 fF on p holds the kick of the trk edge through the overlap of M5 and M6 to 14 mV above vdd
-* at 1.9 V. With 15 fF p rose 21 mV above vdd.
+* 35 fF on p holds the kick of the trk edge through the overlap of M5 and M6 to about 14 mV.
 XCp p vss sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2
 XM9 p gate bottom vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM11 in gate bottom vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -118,7 +118,7 @@ The other rows on the extracted core after the change:
 | power (mW) | 1.918 | 1.816 | 1.731 | the same |
 | trackbw (MHz) | 772.9 | 530.1 | 660.5 | `signoff sim signoff/musth.toml trackbw --corner tt,ss_hot,ss_cold -j 2` |
 
-With the trkb nfet at W = 0.5 the same runs gave held gains of 0.8989, 0.9023 and 0.9095, 75.71 dBc at ss, -40 C and 524.2 MHz at ss, 85 C. `signoff sim signoff/musth.toml noise --corner ff_cold,ff_hot -j 2` gives 178.8 uV, and `make core && signoff run signoff/musth_core.toml` ends SIGNOFF PASS.
+With the trkb nfet at W = 0.5 the same runs gave held gains of 0.8989, 0.9023 and 0.9095, 75.71 dBc at ss, -40 C and 524.2 MHz at ss, 85 C. At W = 0.5 M10 fought M8 for longer as the gate charged, and the boost at typical fell by 23 mV, against 2 mV at W = 0.7, so we kept W = 0.7. `signoff sim signoff/musth.toml noise --corner ff_cold,ff_hot -j 2` gives 178.8 uV, and `make core && signoff run signoff/musth_core.toml` ends SIGNOFF PASS.
 
 The clkgen block bench with the sign-off header of each corner gives a trke lead of 0.210 to 0.383 ns, a gap from trk falling to hld rising of 0.290 to 0.589 ns and from hld falling to trk rising of 0.310 to 0.593 ns, and the S1 gate low 0.097 to 0.252 ns before hld rises, over the eleven cases of the table under the clock generator. The plain bench at typical (`cd benches/blocks && ngspice -b clkgen.sp`) gives a lead of 0.282 ns, gaps of 0.395 and 0.419 ns and a gate margin of 0.154 ns. The plain bootswitch bench at typical gives 48.37 ohm at 0.6 V, an even part of -0.08 ohm, a change of 3.3 ohm over 0.4 to 0.8 V, a boost of 1.542 V and start-up in 2 cycles.
 
