@@ -26,7 +26,7 @@ XMreplican replica_drainn replica_gate replica_supply replica_supply sky130_fd_p
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
-.tran 20p 151n
+.tran 50p 151n
 
 .control
 save voutp voutn vdd xdut.xcore.rightp xdut.xcore.rightn

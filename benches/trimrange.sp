@@ -14,7 +14,7 @@ Rinn common vinn 50
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
-.tran 20p 75n
+.tran 50p 75n
 
 .control
 save voutp voutn

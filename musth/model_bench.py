@@ -429,6 +429,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="model bench at one corner")
     parser.add_argument("--level", type=float, default=float(os.environ.get("SIGNOFF_LEVEL", -1)),
                         help="input level of the compared spectra in dBFS (default -1)")
+    parser.add_argument("--compare", default="",
+                        help="corners, comma-separated, at which the sfdr bench's deck runs beside the model")
     arguments = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -439,13 +441,16 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"model: {error} is not set or not a number", file=sys.stderr)
         return 1
+    # Elsewhere the transistor run would only repeat the sfdr bench's.
+    compare = os.environ.get("SIGNOFF_CORNER", "") in arguments.compare.split(",")
     start = time.time()
     amplitude = FULL_SCALE * 10 ** (arguments.level / 20)
 
     batches = Batches(folder)
     try:
         # block runs
-        batches.add("transistor", transistor_deck(header, netlist, arguments.level), ["samples.txt"])
+        if compare:
+            batches.add("transistor", transistor_deck(header, netlist, arguments.level), ["samples.txt"])
         sources = static_sources(LEVELS)
         batches.add("static", STATIC_DECK.format(
             header=header, netlist=netlist, root=ROOT, saved=" ".join(STATIC_COLUMNS),
@@ -489,8 +494,9 @@ def main(argv=None):
             samples.append({condition: codes[MID_CODE] for condition, codes in offsets.items()})
         batches.wait("noise")
         hold_rms = read_hold_noise(os.path.join(folder, "hold_noise.txt"))
-        batches.wait("transistor")
-        transistor_samples = read_samples(os.path.join(folder, "samples.txt"), 64)
+        if compare:
+            batches.wait("transistor")
+            transistor_samples = read_samples(os.path.join(folder, "samples.txt"), 64)
     except (BlockError, WaveformError, model.ModelError, OSError) as error:
         batches.stop()
         print(f"model: {error}", file=sys.stderr)
@@ -512,7 +518,8 @@ def main(argv=None):
         noise_rms, track_rms = model.output_noise(c_h, temperature, gain, hold_rms)
 
         # comparison under the sfdr bench's conditions
-        sfdr_transistor, _ = sfdr_sndr(transistor_samples, 15)
+        if compare:
+            sfdr_transistor, _ = sfdr_sndr(transistor_samples, 15)
         (sfdr_model, _), = model.model_sfdr(parameters, [amplitude], 64, 15)
 
         # long spectra with noise, and the level sweep
@@ -570,9 +577,11 @@ def main(argv=None):
     printed("noise_model_uv", noise_rms * 1e6)
     print("figures")
     print(f"level_dbfs = {arguments.level:g}")
-    print(f"sfdr_dbc_transistor = {sfdr_transistor:.2f}")
+    if compare:
+        print(f"sfdr_dbc_transistor = {sfdr_transistor:.2f}")
     print(f"sfdr_dbc_model = {sfdr_model:.2f}")
-    print(f"sfdr_error_db = {abs(sfdr_model - sfdr_transistor):.2f}")
+    if compare:
+        print(f"sfdr_error_db = {abs(sfdr_model - sfdr_transistor):.2f}")
     print(f"sfdr_1024_dbc = {sfdr_long:.2f}")
     print(f"sndr_1024_db = {sndr_long:.2f}")
     for level, (sfdr, sndr), (clean, _) in zip(sweep, noisy, quiet):
