@@ -23,7 +23,7 @@ class TableError(RuntimeError):
 
 
 def read_config(path):
-    """Spec rows of a configuration, the included limits first, and whether its core is extracted."""
+    """Spec rows of a configuration, the included limits first, and the cells it simulates extracted."""
     try:
         with open(path, "rb") as handle:
             config = tomllib.load(handle)
@@ -37,7 +37,7 @@ def read_config(path):
     for row in rows:
         if "name" not in row or "." not in row.get("figure", ""):
             raise TableError(f"{path}: a [[spec]] row without a name or a BENCH.NAME figure: {row}")
-    extracted = any("layout" in cell and "parasitics" in cell for cell in config.get("cell", []))
+    extracted = {cell["name"] for cell in config.get("cell", []) if "layout" in cell and "parasitics" in cell}
     return rows, extracted
 
 
@@ -92,7 +92,9 @@ def source_of(bench, netlist, extracted):
     if netlist == "layout":
         return "extracted"
     if netlist == "schematic":
-        return "extracted core" if extracted else "schematic"
+        if not extracted:
+            return "schematic"
+        return "extracted core" if extracted == {"musth_core"} else "extracted blocks"
     raise TableError(f"unknown netlist {netlist!r}")
 
 
@@ -170,7 +172,8 @@ def rewrite(datasheet, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rewrite the datasheet's results table from a sign-off run")
     parser.add_argument("spec", nargs="*", type=pathlib.Path,
-                        default=[ROOT / "build/signoff/musth/spec", ROOT / "build/signoff/musth_core/spec"],
+                        default=[ROOT / f"build/signoff/{config}/spec"
+                                 for config in ("musth", "musth_core", "clkgen", "trimdac", "bias")],
                         help="spec folders, build/signoff/CONFIG/spec, of the configurations in --signoff")
     parser.add_argument("--signoff", type=pathlib.Path, default=ROOT / "signoff", help="folder of the configurations")
     parser.add_argument("--datasheet", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")

@@ -101,3 +101,17 @@ def test_figures_the_table_does_not_show_fail(run, line):
     path = run / "macro" / "spec" / "values.csv"
     path.write_text(path.read_text() + line)
     assert make(run) == 1
+
+
+def test_rows_on_several_extracted_blocks_say_so(run):
+    config = run / "signoff" / "macro.toml"
+    config.write_text(config.read_text().replace('[[spec]]', '''[[cell]]
+name = "bias"
+layout = "build/bias/bias.mag"
+parasitics = "c"
+
+[[spec]]''', 1))
+    assert make(run) == 0
+    table = rows(run)
+    assert table["Held gain"][5] == "extracted blocks"
+    assert table["Held gain of the extracted core"][5] == "extracted"
