@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -591,6 +592,8 @@ def main(argv=None):
     print(f"trim_after_worst_mv = {max(after for _, _, after in population):.3f}")
     print(f"trim_yield_pct = {share:.1f}")
     print(f"seconds = {time.time() - start:.0f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     return 0
 
 
