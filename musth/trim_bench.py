@@ -13,8 +13,8 @@ TRIM_TEMPERATURE = 27
 SUPPLIES = (1.7, 1.8, 1.9)
 TEMPERATURES = (-40, 27, 85)
 
-# Three clock cycles from the operating point settle the offset to well under 0.1 mV,
-# and the last point of the run is the end of the third hold phase. The step bounds only the
+# Two clock cycles from the operating point settle the offset to within 12 uV of a third,
+# and the last point of the run is the end of the second hold phase. The step bounds only the
 # flat parts of the run, since the edges are set by the truncation error. 200 ps gives the same
 # offsets as 50 ps to 0.4 uV at typical and takes 44% less CPU.
 DECK = """MUSTH trim sample
@@ -32,7 +32,7 @@ Rinn common vinn 50
 Vclk clocksource 0 PULSE(0 {{vdd}} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
-.tran 200p 75n
+.tran 200p 50n
 .end
 """
 
