@@ -96,6 +96,9 @@ Rinn common vinn 50
 Vclk clocksource 0 {{vdd}}
 Rclk clocksource clk 50
 
+* Nearly every operating point here needs gmin stepping, so the direct Newton iterations are skipped.
+.options noopiter
+
 .control
 {commands}
 .endc
@@ -426,12 +429,63 @@ def printed(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def spectral_figures(rows, c_h, hold_rms, transistor_samples, temperature, level):
+    """The model's parameters from the block runs, its spectra, and the transistor SFDR beside them."""
+    voltages, resistances = switch_table(rows)
+    r_s1, r_s1_residual = model.fit(voltages - VCM, resistances, 3)
+    r_s2 = float(np.mean([row["r_s2"] for row in rows]))
+    levels = np.array([row["level"] for row in rows])
+    right = np.array([row["right"] for row in rows])
+    out = np.array([row["out"] for row in rows])
+    pedestal, pedestal_residual = model.fit(levels, right, 5)
+    follower, follower_residual = model.fit(right, out, 5)
+    parameters = {"r_source": R_SOURCE, "r_s1": r_s1, "r_s2": r_s2, "c_h": c_h, "vcm": VCM,
+                  "pedestal": pedestal, "follower": follower}
+    gain = abs(pedestal[1] * follower[1])
+    noise_rms, track_rms = model.output_noise(c_h, temperature, gain, hold_rms)
+
+    # comparison under the sfdr bench's conditions
+    sfdr_transistor, _ = sfdr_sndr(transistor_samples, 15)
+    (sfdr_model, _), = model.model_sfdr(parameters, [FULL_SCALE * 10 ** (level / 20)], 64, 15)
+
+    # long spectra with noise, and the level sweep
+    sweep = sorted(set(SWEEP_DBFS) | {level}, reverse=True)
+    amplitudes = [FULL_SCALE * 10 ** (step / 20) for step in sweep]
+    noisy = model.model_sfdr(parameters, amplitudes, 1024, 241, noise_rms, NOISE_SEED)
+    quiet = model.model_sfdr(parameters, amplitudes, 1024, 241)
+    sfdr_long, sndr_long = noisy[sweep.index(level)]
+
+    figures = [f"level_dbfs = {level:g}",
+               f"sfdr_dbc_transistor = {sfdr_transistor:.2f}",
+               f"sfdr_dbc_model = {sfdr_model:.2f}",
+               f"sfdr_error_db = {abs(sfdr_model - sfdr_transistor):.2f}",
+               f"sfdr_1024_dbc = {sfdr_long:.2f}",
+               f"sndr_1024_db = {sndr_long:.2f}"]
+    figures += [f"sweep {step:+5g} dBFS  sfdr {sfdr:6.2f} dBc  noiseless {clean:6.2f} dBc  sndr {sndr:6.2f} dB"
+                for step, (sfdr, sndr), (clean, _) in zip(sweep, noisy, quiet)]
+    return {
+        "parameters": [
+            ("r_s1_ohm", r_s1[0], 4), ("r_s1_slope_ohm_per_v", r_s1[1], 4),
+            ("r_s1_curvature_ohm_per_v2", r_s1[2], 4), ("r_s1_fit_rms_ohm", r_s1_residual, 2),
+            ("r_s2_ohm", r_s2, 4), ("c_h_pf", c_h * 1e12, 4),
+            ("pedestal_gain", pedestal[1], 6), ("pedestal_offset_mv", pedestal[0] * 1e3, 4),
+            ("pedestal_cubic_per_v2", pedestal[3] / pedestal[1], 4), ("pedestal_fit_rms_uv", pedestal_residual * 1e6, 2),
+            ("follower_gain", follower[1], 6), ("follower_offset_mv", follower[0] * 1e3, 4),
+            ("follower_cubic_per_v2", follower[3] / follower[1], 4), ("follower_fit_rms_uv", follower_residual * 1e6, 2),
+            ("noise_track_uv", track_rms * 1e6, 4), ("noise_hold_uv", hold_rms * 1e6, 4),
+            ("noise_model_uv", noise_rms * 1e6, 4)],
+        "figures": figures,
+        "sweep": [(step, sfdr, clean, sndr) for step, (sfdr, sndr), (clean, _) in zip(sweep, noisy, quiet)],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model bench at one corner")
     parser.add_argument("--level", type=float, default=float(os.environ.get("SIGNOFF_LEVEL", -1)),
                         help="input level of the compared spectra in dBFS (default -1)")
-    parser.add_argument("--compare", default="",
-                        help="corners, comma-separated, at which the sfdr bench's deck runs beside the model")
+    parser.add_argument("--spectra", default="",
+                        help="corners, comma-separated, at which the bench fits the model's spectra and runs the sfdr "
+                             "bench's deck beside it (elsewhere it gives the trim population alone)")
     arguments = parser.parse_args(argv)
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -442,22 +496,23 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"model: {error} is not set or not a number", file=sys.stderr)
         return 1
-    # Elsewhere the transistor run would only repeat the sfdr bench's.
-    compare = os.environ.get("SIGNOFF_CORNER", "") in arguments.compare.split(",")
+    # The model's spectra are judged where the spectral rows are. Elsewhere the static, noise and
+    # transistor runs would feed no row, and the transistor run would repeat the sfdr bench's.
+    spectra = os.environ.get("SIGNOFF_CORNER", "") in arguments.spectra.split(",")
     start = time.time()
-    amplitude = FULL_SCALE * 10 ** (arguments.level / 20)
 
     batches = Batches(folder)
     try:
         # block runs
-        if compare:
+        if spectra:
             batches.add("transistor", transistor_deck(header, netlist, arguments.level), ["samples.txt"])
-        sources = static_sources(LEVELS)
-        batches.add("static", STATIC_DECK.format(
-            header=header, netlist=netlist, root=ROOT, saved=" ".join(STATIC_COLUMNS),
-            written=" ".join(f"v({name})" for name in STATIC_COLUMNS), **sources), ["static.txt"])
-        units = hold_capacitor_units(netlist)
-        batches.add("capacitor", CAPACITOR_DECK.format(header=header, **capacitor_lines(units)), ["capacitor.txt"])
+            sources = static_sources(LEVELS)
+            batches.add("static", STATIC_DECK.format(
+                header=header, netlist=netlist, root=ROOT, saved=" ".join(STATIC_COLUMNS),
+                written=" ".join(f"v({name})" for name in STATIC_COLUMNS), **sources), ["static.txt"])
+            units = hold_capacitor_units(netlist)
+            batches.add("capacitor", CAPACITOR_DECK.format(header=header, **capacitor_lines(units)),
+                        ["capacitor.txt"])
 
         # Every code at the trim conditions, and the codes that trimmed parts can hold at the others.
         nominal_points = [(condition, code) for condition in conditions()
@@ -475,17 +530,17 @@ def main(argv=None):
                 header=mismatch_header(header, sample_folder, seed), netlist=netlist, root=ROOT,
                 commands=operating_commands(sample_points)), ["offsets.txt"])
 
-        batches.wait("static")
-        rows = read_static(os.path.join(folder, "static.txt"), LEVELS)
-        zero = min(rows, key=lambda row: abs(row["level"]))
-        batches.add("noise", NOISE_DECK.format(
-            header=header, netlist=netlist, root=ROOT,
-            right_p=f"{zero['right_p']:.6f}", right_n=f"{zero['right_n']:.6f}", left=f"{zero['left']:.6f}"),
-            ["hold_noise.txt"])
-
-        batches.wait("capacitor")
-        capacitances = read_values(os.path.join(folder, "capacitor.txt"))
-        c_h = sum(capacitances[f"unit{number}"] for number in range(len(units)))
+        if spectra:
+            batches.wait("static")
+            rows = read_static(os.path.join(folder, "static.txt"), LEVELS)
+            zero = min(rows, key=lambda row: abs(row["level"]))
+            batches.add("noise", NOISE_DECK.format(
+                header=header, netlist=netlist, root=ROOT,
+                right_p=f"{zero['right_p']:.6f}", right_n=f"{zero['right_n']:.6f}", left=f"{zero['left']:.6f}"),
+                ["hold_noise.txt"])
+            batches.wait("capacitor")
+            capacitances = read_values(os.path.join(folder, "capacitor.txt"))
+            c_h = sum(capacitances[f"unit{number}"] for number in range(len(units)))
         batches.wait("operating")
         nominal = read_offsets(os.path.join(folder, "offsets.txt"), nominal_points)
         samples = []
@@ -493,9 +548,9 @@ def main(argv=None):
             batches.wait(f"sample_{seed}/operating")
             offsets = read_offsets(os.path.join(folder, f"sample_{seed}", "offsets.txt"), sample_points)
             samples.append({condition: codes[MID_CODE] for condition, codes in offsets.items()})
-        batches.wait("noise")
-        hold_rms = read_hold_noise(os.path.join(folder, "hold_noise.txt"))
-        if compare:
+        if spectra:
+            batches.wait("noise")
+            hold_rms = read_hold_noise(os.path.join(folder, "hold_noise.txt"))
             batches.wait("transistor")
             transistor_samples = read_samples(os.path.join(folder, "samples.txt"), 64)
     except (BlockError, WaveformError, model.ModelError, OSError) as error:
@@ -504,31 +559,8 @@ def main(argv=None):
         return 1
 
     try:
-        # parameters
-        voltages, resistances = switch_table(rows)
-        r_s1, r_s1_residual = model.fit(voltages - VCM, resistances, 3)
-        r_s2 = float(np.mean([row["r_s2"] for row in rows]))
-        levels = np.array([row["level"] for row in rows])
-        right = np.array([row["right"] for row in rows])
-        out = np.array([row["out"] for row in rows])
-        pedestal, pedestal_residual = model.fit(levels, right, 5)
-        follower, follower_residual = model.fit(right, out, 5)
-        parameters = {"r_source": R_SOURCE, "r_s1": r_s1, "r_s2": r_s2, "c_h": c_h, "vcm": VCM,
-                      "pedestal": pedestal, "follower": follower}
-        gain = abs(pedestal[1] * follower[1])
-        noise_rms, track_rms = model.output_noise(c_h, temperature, gain, hold_rms)
-
-        # comparison under the sfdr bench's conditions
-        if compare:
-            sfdr_transistor, _ = sfdr_sndr(transistor_samples, 15)
-        (sfdr_model, _), = model.model_sfdr(parameters, [amplitude], 64, 15)
-
-        # long spectra with noise, and the level sweep
-        sweep = sorted(set(SWEEP_DBFS) | {arguments.level}, reverse=True)
-        amplitudes = [FULL_SCALE * 10 ** (level / 20) for level in sweep]
-        noisy = model.model_sfdr(parameters, amplitudes, 1024, 241, noise_rms, NOISE_SEED)
-        quiet = model.model_sfdr(parameters, amplitudes, 1024, 241)
-        sfdr_long, sndr_long = noisy[sweep.index(arguments.level)]
+        if spectra:
+            spectral = spectral_figures(rows, c_h, hold_rms, transistor_samples, temperature, arguments.level)
 
         # trim population
         trim = TRIM_CONDITION
@@ -548,45 +580,25 @@ def main(argv=None):
         handle.write("offset_before_mv code offset_after_mv\n")
         for before, code, after in population:
             handle.write(f"{before:.4f} {code} {after:.4f}\n")
-    with open(os.path.join(folder, "levels.txt"), "w") as handle:
-        handle.write("level_dbfs sfdr_dbc sfdr_noiseless_dbc sndr_db\n")
-        for level, (sfdr, sndr), (clean, _) in zip(sweep, noisy, quiet):
-            handle.write(f"{level:g} {sfdr:.2f} {clean:.2f} {sndr:.2f}\n")
+    if spectra:
+        with open(os.path.join(folder, "levels.txt"), "w") as handle:
+            handle.write("level_dbfs sfdr_dbc sfdr_noiseless_dbc sndr_db\n")
+            for level, sfdr, clean, sndr in spectral["sweep"]:
+                handle.write(f"{level:g} {sfdr:.2f} {clean:.2f} {sndr:.2f}\n")
 
     print("parameters")
-    printed("r_s1_ohm", r_s1[0])
-    printed("r_s1_slope_ohm_per_v", r_s1[1])
-    printed("r_s1_curvature_ohm_per_v2", r_s1[2])
-    printed("r_s1_fit_rms_ohm", r_s1_residual, 2)
-    printed("r_s2_ohm", r_s2)
-    printed("c_h_pf", c_h * 1e12)
-    printed("pedestal_gain", pedestal[1], 6)
-    printed("pedestal_offset_mv", pedestal[0] * 1e3)
-    printed("pedestal_cubic_per_v2", pedestal[3] / pedestal[1])
-    printed("pedestal_fit_rms_uv", pedestal_residual * 1e6, 2)
-    printed("follower_gain", follower[1], 6)
-    printed("follower_offset_mv", follower[0] * 1e3)
-    printed("follower_cubic_per_v2", follower[3] / follower[1])
-    printed("follower_fit_rms_uv", follower_residual * 1e6, 2)
+    if spectra:
+        for name, value, digits in spectral["parameters"]:
+            printed(name, value, digits)
     printed("lsb_mv", (nominal[trim][0] - nominal[trim][63]) / 63)
     printed("offset_mid_code_mv", nominal[trim][MID_CODE])
     printed("offset_sigma_mv", sigma)
     printed("drift_gain_min", min(kappa.values()))
     printed("drift_gain_max", max(kappa.values()))
-    printed("noise_track_uv", track_rms * 1e6)
-    printed("noise_hold_uv", hold_rms * 1e6)
-    printed("noise_model_uv", noise_rms * 1e6)
     print("figures")
-    print(f"level_dbfs = {arguments.level:g}")
-    if compare:
-        print(f"sfdr_dbc_transistor = {sfdr_transistor:.2f}")
-    print(f"sfdr_dbc_model = {sfdr_model:.2f}")
-    if compare:
-        print(f"sfdr_error_db = {abs(sfdr_model - sfdr_transistor):.2f}")
-    print(f"sfdr_1024_dbc = {sfdr_long:.2f}")
-    print(f"sndr_1024_db = {sndr_long:.2f}")
-    for level, (sfdr, sndr), (clean, _) in zip(sweep, noisy, quiet):
-        print(f"sweep {level:+5g} dBFS  sfdr {sfdr:6.2f} dBc  noiseless {clean:6.2f} dBc  sndr {sndr:6.2f} dB")
+    if spectra:
+        for line in spectral["figures"]:
+            print(line)
     for seed, delta, (before, code, after) in zip(range(1, MISMATCH_SAMPLES + 1), deltas, checked):
         print(f"sample {seed:2d}  untrimmed {before:+7.3f} mV  code {code:2d}  trimmed worst {after:6.3f} mV")
     print(f"trim_after_worst_mv = {max(after for _, _, after in population):.3f}")
