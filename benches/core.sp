@@ -15,6 +15,9 @@ Rinn sourcen vinn 50
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
+* KLU, faster on the extracted blocks
+.options klu
+
 .tran 50p 151n
 
 .control

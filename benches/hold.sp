@@ -5,9 +5,9 @@ MUSTH hold bench: held gain, right plates and current-source margin at full scal
 * supply
 Vdd vdd 0 {vdd}
 
-* full-scale differential input, positive for three cycles and then negative
-Vinp sourcep 0 PWL(0 0.8 77n 0.8 78n 0.4)
-Vinn sourcen 0 PWL(0 0.4 77n 0.4 78n 0.8)
+* full-scale differential input, positive for two cycles and then negative
+Vinp sourcep 0 PWL(0 0.8 52n 0.8 53n 0.4)
+Vinn sourcen 0 PWL(0 0.4 52n 0.4 53n 0.8)
 Rinp sourcep vinp 50
 Rinn sourcen vinn 50
 
@@ -26,7 +26,10 @@ XMreplican replica_drainn replica_gate replica_supply replica_supply sky130_fd_p
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
-.tran 50p 151n
+* KLU, faster on the extracted blocks
+.options klu
+
+.tran 50p 101n
 
 .control
 save voutp voutn vdd xdut.xcore.rightp xdut.xcore.rightn
@@ -34,14 +37,14 @@ save @m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat] @m.xmreplican.msky130_fd_pr__
 
 * mid code
 run
-meas tran outp_pos find v(voutp) at=75n
-meas tran outn_pos find v(voutn) at=75n
-meas tran outp_neg find v(voutp) at=150n
-meas tran outn_neg find v(voutn) at=150n
+meas tran outp_pos find v(voutp) at=50n
+meas tran outn_pos find v(voutn) at=50n
+meas tran outp_neg find v(voutp) at=100n
+meas tran outn_neg find v(voutn) at=100n
 let gain = ((outp_pos - outn_pos) - (outp_neg - outn_neg)) / 0.8
 let right_min_v = 10
 foreach node rightp rightn
-  foreach t 75n 150n
+  foreach t 50n 100n
     meas tran plate find v(xdut.xcore.$node) at=$t
     if plate < right_min_v
       let right_min_v = plate
@@ -55,7 +58,7 @@ let margin = 10
 let marginp = v(vdd) - v(voutn) - abs(@m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat])
 let marginn = v(vdd) - v(voutp) - abs(@m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat])
 foreach side p n
-  foreach t 63.4n 75n 138.4n 150n
+  foreach t 38.4n 50n 88.4n 100n
     meas tran point find margin$side at=$t
     if point < margin
       let margin = point
@@ -73,7 +76,7 @@ let margin = 10
 let marginp = v(vdd) - v(voutn) - abs(@m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat])
 let marginn = v(vdd) - v(voutp) - abs(@m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat])
 foreach side p n
-  foreach t 63.4n 75n 138.4n 150n
+  foreach t 38.4n 50n 88.4n 100n
     meas tran point find margin$side at=$t
     if point < margin
       let margin = point
@@ -96,7 +99,7 @@ let margin = 10
 let marginp = v(vdd) - v(voutn) - abs(@m.xmreplicap.msky130_fd_pr__pfet_01v8[vdsat])
 let marginn = v(vdd) - v(voutp) - abs(@m.xmreplican.msky130_fd_pr__pfet_01v8[vdsat])
 foreach side p n
-  foreach t 63.4n 75n 138.4n 150n
+  foreach t 38.4n 50n 88.4n 100n
     meas tran point find margin$side at=$t
     if point < margin
       let margin = point

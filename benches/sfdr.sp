@@ -15,6 +15,9 @@ Rinn sourcen vinn 50
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
+* KLU, faster on the extracted blocks
+.options klu
+
 * Output starts at the sixth read instant, so one linearized point falls at the end of each hold.
 .tran 25n 1725n 150n 20p
 

@@ -30,6 +30,9 @@ Iload xdut.vrst 0 PWL(0 0 100n 0 100.2n 1u 200n 1u 200.2n 0)
 * 5% of the 4 uA of the gate's source.
 Igate 0 xdut.xbias.gate PWL(0 0 300n 0 300.2n 0.2u 400n 0.2u 400.2n 0)
 
+* KLU, faster on the extracted blocks
+.options klu
+
 .tran 20p 500n 0 200p
 
 .control

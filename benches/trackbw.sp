@@ -33,6 +33,9 @@ Rinn n9 vinn 50
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
+* KLU, faster on the extracted blocks
+.options klu
+
 * 32 read instants from the sixth, one linearized point at the end of each hold
 .tran 25n 925n 150n 20p
 

@@ -71,6 +71,7 @@ Iprobeln xdut.xcore.leftn 0 PWL({probe_s1})
 Iproberp 0 xdut.xcore.rightp PWL({probe_s2})
 Iprobern xdut.xcore.rightn 0 PWL({probe_s2})
 
+.options klu
 .tran 20p {stop}
 .control
 set wr_singlescale

@@ -32,6 +32,7 @@ Rinn common vinn 50
 Vclk clocksource 0 PULSE(0 {{vdd}} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
+.options klu
 .tran 200p 50n
 .end
 """
