@@ -166,3 +166,48 @@ Before drawing, the layout plan (doc/layout.md) was read against the specificati
      - minor
      - Both dummies reach vss along the axis.
      - LVS match.
+
+Review of the blocks' layout plans
+----------------------------------
+
+Before the clock generator, trim DAC and bias block were drawn, their layout plans were read against the as-built circuits, the specification and the drawn core by a reviewer with no part in the design, who reported only faults shown with a failing case, worked by hand, in short ngspice runs of the schematics or in small netgen runs. Each finding was taken into the plan before its block was drawn, except the first, which did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - 1
+     - Clock generator: eight MIM loads are 1.3 to 1.9 um a side, and the kit's capacitor generator draws nothing under 2 um by default, so LVS would fail on eight devices. With the loads at 2 um the gap from hld falling to trk rising grew from 0.552 to 0.650 ns at ss, -40 C, 1.7 V.
+     - serious
+     - The finding does not hold as stated. The generator takes ``wmin`` and ``lmin``, and the design rules allow 1 um, so the script draws the small loads at their sizes.
+     - ``signoff run signoff/clkgen.toml``: DRC clean and LVS match with MIM loads from 1.5 um.
+   * - 2
+     - Clock generator: the coupling rule named only six resting nodes and four edges. It left out trke_drive, the worst device of the stress row at three corners, where 3.5 fF from hld gives 1.953 V at ff, -40 C, 1.9 V. 2 fF from trk_stage2 lifts hold_return1 to 1.970 V.
+     - serious
+     - The rule holds for every node. No two nets of the channel run side by side, each lane has a vss shield or an empty lane on each side, and trke_drive reaches the trk NAND without passing the hld driver. The coupling terms of the extraction are read, not the node totals.
+     - Extraction: the largest coupling between nets of different stages is 0.81 fF (clk to clock3), and trke_drive takes 0.24 fF from hld. The stress rows on the drawn block: 1.9482 V at ss, -40 C, 1.9 V (doc/layout.md).
+   * - 3
+     - Clock generator: the plan listed 15 MIM loads against 12 in the schematic, and two multi-finger devices against four. A one-finger drawing of a 10 um device would pass LVS and simulate another bin.
+     - minor
+     - The device list comes from circuits/clkgen.spice, with every multi-finger device at its nf.
+     - LVS match, 48 devices and 6 ports.
+   * - 4
+     - Trim DAC: the plan gave each column its own foot, while the schematic repeated each instance on one foot per bit, which netgen merges into one device. A two-segment test gave 4 devices against 2.
+     - moderate
+     - The schematic names each column's foot (foot5a to foot5d and so on).
+     - ``signoff run signoff/trimdac.toml``: LVS match.
+   * - 5
+     - Trim DAC: the end dummies were not in the schematic, and netgen counts them. A dummy gate on vbn would also add about 45 fF to vbn, whose charging sets the start-up.
+     - minor
+     - Both dummies have every terminal on vss and are written into the schematic.
+     - LVS match. Start-up is 4 cycles at ss_hot and ff_hot with the DAC drawn, as before.
+   * - 6
+     - Bias block: the divider's end-dummy resistors were not in the schematic.
+     - minor
+     - BIASFIX6
+     - BIASRUN6

@@ -1,4 +1,4 @@
-"""Make doc/layout.png from the built GDS (build/musth_core.gds, made by `make core`).
+"""Make the layout pictures of doc/ from the built GDS files (made by `make layout`).
 
 Run with $PYTHON_EXE, which has the klayout module: `$PYTHON_EXE doc/layout_png.py`.
 """
@@ -24,20 +24,35 @@ LAYERS = [
 ]
 
 
+# built GDS, picture and its width in pixels
+PICTURES = [
+    ("build/musth_core.gds", "doc/layout.png", 1600),
+    ("build/clkgen/clkgen.gds", "doc/layout_clkgen.png", 800),
+    ("build/trimdac/trimdac.gds", "doc/layout_trimdac.png", 1200),
+    ("build/bias/bias.gds", "doc/layout_bias.png", 800),
+]
+
+
 def main():
-    here = os.path.dirname(os.path.abspath(__file__))
-    root = os.path.dirname(here)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--gds", default=os.path.join(root, "build", "musth_core.gds"))
-    parser.add_argument("--out", default=os.path.join(here, "layout.png"))
+    parser.add_argument("--gds", help="one GDS file in place of the list")
+    parser.add_argument("--out", help="its picture")
     parser.add_argument("--width", type=int, default=1600)
     args = parser.parse_args()
+    if args.gds:
+        picture(args.gds, args.out or "layout.png", args.width)
+        return
+    for gds, out, width in PICTURES:
+        picture(os.path.join(root, gds), os.path.join(root, out), width)
 
+
+def picture(gds, out, width):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(args.gds, True)
+    view.load_layout(gds, True)
     view.max_hier()
     view.clear_layers()
     for name, layer, datatype, fill, frame, dither in LAYERS:
@@ -50,8 +65,8 @@ def main():
         view.insert_layer(view.end_layers(), props)
     cell = view.cellview(0).layout().top_cell()
     box = cell.dbbox().enlarged(2.0, 2.0)
-    height = int(args.width * box.height() / box.width())
-    view.save_image_with_options(args.out, args.width, height, 1, 1, 0, box, False)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(out, width, height, 1, 1, 0, box, False)
 
 
 if __name__ == "__main__":

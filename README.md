@@ -70,17 +70,19 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 
 ## Use
 
-`make typ` runs the hold and sfdr benches at typical and prints their figures. `make check` runs the Python tests, draws the core and then runs the whole sign-off on every configuration in signoff/ (musth.toml for the macro, musth_core.toml for the drawn core). It is the command that CI (`.ci/run`) calls.
+`make typ` runs the hold and sfdr benches at typical and prints their figures. `make check` runs the Python tests, draws the four blocks and then runs the whole sign-off on every configuration in signoff/ (musth.toml for the macro, and musth_core.toml, clkgen.toml, trimdac.toml and bias.toml for each drawn block alone). It is the command that CI (`.ci/run`) calls.
 
 | Target | What it does |
 |---|---|
 | `make typ` | hold and sfdr benches at typical |
-| `make core` | draws the core in Magic into build/musth_core.mag and build/musth_core.gds |
-| `make corners` | the whole `signoff run` of the macro |
+| `make layout` | draws the four blocks in Magic (the targets below) |
+| `make core` | draws the core into build/musth_core.mag and build/musth_core.gds |
+| `make clkgen`, `make trimdac`, `make bias` | draws that block into build/BLOCK/BLOCK.mag and build/BLOCK/BLOCK.gds |
+| `make corners` | draws the blocks and runs the whole `signoff run` of the macro |
 | `make trim CORNER=tt SAMPLES=0` | the trim procedure for one corner, nominal part (2 or more samples with mismatch), printing offset before, offset after and code |
-| `make model CORNER=tt` | the model bench at one corner: block runs, the model's parameters, its SFDR beside the transistors', the 1024-sample spectrum with noise and the 200-part trim population |
+| `make model CORNER=tt` | the model bench at one corner: block runs, the model's parameters, its SFDR (beside the transistors' at typical), the 1024-sample spectrum with noise and the 200-part trim population |
 | `make test` | the pytest tests of the measurements and the model |
-| `make check` | `make test`, `make core`, then `signoff run` on each configuration |
+| `make check` | `make test`, `make layout`, then `signoff run` on each configuration |
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
@@ -91,9 +93,9 @@ In the CI run (`.ci/run` in a clean clone with an empty HOME), `make check` (pyt
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit per block: bootswitch, follower, musth_core, clkgen, trimdac, bias, and the top cell musth |
-| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange, stability, and core for the drawn core), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
-| layout/ | the Magic script that draws the core from the kit's device generators |
-| musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, loop overshoot, trim search and the trim bench, and the error and noise model with its bench |
-| signoff/ | musth.toml and musth_core.toml, the locked limits and the pending list |
+| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange, stability, and core, clkgen, trimdac and bias for the drawn blocks alone), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
+| layout/ | the Magic scripts that draw the core, the clock generator, the trim DAC and the bias block from the kit's device generators, and draw.tcl, their shared drawing procedures |
+| musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, loop overshoot, DAC nonlinearity, trim search and the trim bench, and the error and noise model with its bench |
+| signoff/ | musth.toml for the macro, musth_core.toml, clkgen.toml, trimdac.toml and bias.toml for the drawn blocks, the locked limits and the pending list |
 | tests/ | pytest tests, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc/ | the datasheet with its results table's generator tables.py, design review table, design notes, the core layout's description, and the plots with their generators plots.py (which needs matplotlib) and layout_png.py |
+| doc/ | the datasheet with its results table's generator tables.py, design review table, design notes, the layout's description, the plots with their generators plots.py (which needs matplotlib) and layout_png.py, and cpu_time.py, which sums a run's CPU time by bench |

@@ -228,6 +228,55 @@ The whole-macro benches after the change, each from `signoff sim signoff/musth.t
 
 At ss, -40 C the same sfdr and hold runs on the circuits before this change gave 75.09 dBc and 132.9 mV, so the change costs 0.3 dB of SFDR there and leaves the margin as it was.
 
+### Earlier steps of the latch
+
+Three earlier failures of the latch and its NAND, which the schematic's comments used to carry.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| track_stack floated 0.24 V above vdd after the feedback turned off | the feedback pfet of the track latch sat at vdd, so the stack node was left floating between two off pfets | the feedback pfet moved to the output, so the clock3 pfet ties the stack node to vdd |
+| the hold latch's nfet saw 1.949 V at ff, -40 C, 1.9 V | 3.9 fF on track_return let track_return1's edges kick it past the rail | 6 fF on track_return |
+| trke_late took the NAND's rising edge | trke_late first drove the nfet at the NAND's output, so the output edge coupled into it through that nfet's gate | trke_late drives the bottom nfet, and the keeper holds the stack node |
+
+
+### Drawn block
+
+The schematic was tuned with no wiring. The drawn block adds 4 to 20 fF of wiring to every node, and that alone moved the timing far out of its window. Removing every wiring capacitor from the extracted netlist gave back the schematic's figures exactly (0.282, 0.396 and 0.419 ns at tt), so the devices themselves were drawn as in the schematic. The figures below are from the block bench, `signoff run signoff/clkgen.toml`, and the stress bench on the trial configuration, `signoff sim signoff/trial_clkgen.toml stress --corner C --at vdd=1.9`, which simulates the extracted block inside the macro.
+
+| Step | Result | Cause | What we changed |
+|---|---|---|---|
+| one band of 222 um with the net tracks between tight vss shields, schematic sizes | trke lead 0.387 ns and gaps of 0.765 and 0.761 ns at tt, 0.526, 1.098 and 1.075 ns at ss, -40 C, 1.7 V | track_return ran the whole band and carried 47.6 fF, hld 45.6 fF and trke_drive 24.1 fF | two bands facing one channel, so the loop through both feedback delays closes at one end, and the MIM loads in rows outside the rails |
+| two bands, MIM rows, schematic sizes | 0.387, 0.606 and 0.709 ns at tt | each node still carried 4 to 20 fF, most of it at the devices, their via stacks and the MIM lines rather than in the channel. Dropping the shields and halving the channel moved the gaps by 0.02 ns or less. | none in the drawing. The circuit was re-tuned in the steps below. |
+| the same, stress row | 1.9592 V at ss, -40 C, 1.9 V, clock3 59 mV above vdd at the rising clock edge (vds of the clock inverter's nfet), next hold_return1 at 1.9448 V | 0.89 fF from clk to clock3, at the inverter's own stubs, on a 5.6 fF load | Cclock 1.5 to 2.2 um (11 fF) |
+| MIM loads cut by their node's extracted wiring, drivers on the slow paths made wider (feedback first stages 1.5 to 2 times, latch pfets 4.5 um, trke1n 3.2 um, NAND and middle trk stage wider) | timing back near the schematic (0.288, 0.387 and 0.431 ns at tt, 0.383, 0.541 and 0.595 ns at ss, -40 C, 1.7 V), but 1.9709 V at ss, -40 C and 1.9677 V at ff, -40 C, 1.9 V | hold_return rose 65 mV above vdd with its MIM removed and a faster hold_return1, track_return1 63 mV with 2.8 fF, trke_drive 1.9536 V with no MIM and a wider trke1n. Wiring does not stand in for a MIM, since part of it couples the node to its own input. | the feedback delays went back toward the schematic |
+| feedback first stages as in the schematic, Chold_return and Ctrack_return removed, Chold_return1 1 um, Ctrack_return1 1.3 um, Ctrke_drive 1.3 um | 1.9596 V at ss, -40 C and 1.9559 V at ff, -40 C, 1.9 V | hold_return 1.9589 V and track_return1 1.9567 V above vdd | the four feedback loads as in the schematic |
+| feedback loads as in the schematic, Ctrke_drive 1.5 um | 1.9480 V at ss, -40 C and 1.9435 V at ff, -40 C, 1.9 V, met at all five corners, but gaps of 0.823 and 0.898 ns at ss, -40 C, 1.7 V | the wiring on the feedback nodes and the latch outputs | the first pfet of each feedback delay 0.84 to 1.26 um, which the sweep below showed to be the strongest lever |
+| first feedback pfets 1.26 um, Ctrack_return 2 um, Chold_return 2.1 um | 1.9501 V at ss, -40 C, 1.9 V | hld's rising edge lifted hold_return1 above vdd through the wider pfet | Chold_return1 1.3 to 1.5 um |
+| Chold_return1 1.5 um | 1.9491 V at ss, -40 C and 1.9487 V at ff, -40 C, 1.9 V | track_return1 lifted above vdd as trk rises | Ctrack_return1 2 to 2.2 um |
+
+Each device's share of the gaps came from single changes on the extracted netlist at ss, -40 C, 1.7 V, starting from gaps of 0.823 and 0.898 ns. Widening a driver by half, or a stack pair by 30 %, gave these changes (ns).
+
+| Change | trk fall to hld rise | hld fall to trk rise |
+|---|---|---|
+| Mtrackreturn1p 0.84 to 1.26 um | -0.117 | 0 |
+| Ctrack_return1 2 to 1.5 um | -0.066 | 0 |
+| Mholdreturn1p 0.84 to 1.26 um | 0 | -0.085 |
+| Mtrke1n 2 to 3 um | 0 | -0.035 |
+| track latch pfets 4 to 5.2 um | 0 | -0.033 |
+| Chold_return1 1.3 to 1 um | 0 | -0.029 |
+| hold latch pfets 2.6 to 3.4 um | -0.027 | 0 |
+| Mhld1n 2 to 3 um | -0.024 | 0 |
+| Mtrknanda 4 to 6 um | 0 | -0.022 |
+| Chold_return 1.87 to 1.4 um | 0 | -0.019 |
+| Ctrack_return 1.73 to 1.3 um | -0.017 | 0 |
+| Mtrk2n 3.5 to 5.25 um | 0 | -0.012 |
+
+Shortening the poly resistor from 1.4 to 1 um moved the lead by 9 ps only, since the lead is set by the NAND and the trk stages.
+
+Two drawing faults came up on the way. The kit's MIM generator draws nothing under 2 um unless it is given `wmin` and `lmin`, and the design rules allow 1 um. The generated MIM cell also carries its bottom plate's metal4 pad on its right, so its plate sits 0.73 um left of the cell's centre, and a 1 um load placed by its centre lost its top-plate connection (LVS found 24 nets against 22).
+
+The block as drawn now gives the gaps and stress figures of the clock generator's section in doc/layout.md. Against the schematic's design, the gaps at ss, -40 C, 1.7 V are 0.742 and 0.841 ns in place of 0.589 and 0.594 ns, and the lead 0.412 ns in place of 0.384 ns, so they stand above the architecture's 0.6 ns and 0.4 ns there. At ff, -40 C, 1.9 V they are 0.236, 0.396 and 0.464 ns. The largest device voltage at 1.9 V is 1.9482 V at ss, -40 C (1.9467 V before), and start-up takes 4 cycles at every corner at 1.9 V and at 1.7 V, typical, against at most 4. It took 3 and 2 cycles there with the schematic, and the first drawing with the schematic's sizes already took 4 at ss, -40 C, 1.9 V.
+
 ## Bias
 
 The bias block mirrors iref through a cascode to vbn and vbnc for the trim DAC and builds vbp from a 20 uA pfet diode at the followers' current density. vrst comes from a flipped voltage follower with 5 pF of decoupling, whose gate is set by a one-stage servo that compares a zero-temperature-coefficient reference tap with a small replica of the output follower.
@@ -401,6 +450,48 @@ The other figures after the change:
 | output at which the DAC loses 1% of its current | 0.30 to 0.42 V, the highest at ss_hot, against 0.65 V at the lowest output | `benches/blocks/trimdac.sp` with the sign-off header of each corner |
 | sink current from 0.65 to 1.6 V out, against 1.0 V | within 0.023% (ss_cold) to 0.096% (ff_hot) | the same block runs |
 | DNL | at most 0.18 LSB, at ff_cold | the same block runs |
+
+### Drawn block
+
+The DAC is drawn by `layout/trimdac.tcl` (see doc/layout.md). `make trimdac && signoff run signoff/trimdac.toml` ends SIGNOFF PASS, with no DRC error in the KLayout deck or Magic's full rules, an LVS match, the planted fault caught and trimdac_function met at all five corners on the extracted block.
+
+The row's bench, `benches/trimdac.sp`, biases the extracted DAC from the bias block's schematic with 20 uA of reference and holds both outputs at 1.07 V, the held common mode that the hold bench gives at typical (1.072 V at full scale of both signs). One DC sweep steps the code through all 64 values, each bit from a source at 0 or vdd through 50 ohm, and writes the differential output current at each code. `musth/dnl.py` reads that table and prints the largest magnitude of the step error against the average step, which is the end-to-end change over 63 steps, so the DAC's falling sense gives the same figure as a rising ramp. A run takes a few seconds at each corner.
+
+| Corner | dnl_lsb, extracted (LSB) | dnl_lsb, schematic (LSB) | LSB current, extracted (uA) |
+|---|---|---|---|
+| tt | 0.0003 | | 3.603 |
+| ss_cold | 0.0004 | 0.2638 | 3.476 |
+| ss_hot | 0.0005 | | 3.512 |
+| ff_cold | 0.0002 | | 3.736 |
+| ff_hot | 0.0001 | 0.2260 | 3.717 |
+
+The schematic columns come from `signoff sim signoff/trimdac.toml trimdac --corner ss_cold --schematic` and the same at ff_hot. Before the segments were written in, the schematic's one instance per bit gave 0.1727 LSB at ss_cold and 0.1489 LSB at ff_hot. The kit scales its corner shift of threshold with the width of each instance, so wide instances move against narrow ones. Magic extracts every finger as its own 0.9 um device, so all units move alike and the extracted DAC has no such error. The same effect makes each extracted unit 3.3% weaker at ss, -40 C than the schematic's, since at ss a narrow device loses more current than a wide one.
+
+The layout review's two findings on the DAC (doc/design_review.rst) were taken up before drawing. Each column keeps its own foot, and the schematic names the feet foot5a to foot5d, foot4a to foot4d, foot3a, foot3b, foot2a and foot2b, since netgen cannot merge four series stacks into the one that a shared foot would make. The two end dummies have every terminal on vss and are written into the schematic, since netgen counts them.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| metal1 spacing (met1.2) at every foot stripe of the cascodes and at the sinks' bottom gate strips, in Magic's full DRC of a trial cell with one column of each width | with gates of 0.5 and 3 um, the strip that `gatestrip` paints lies under 0.14 um from the stripes' metal1 | `long_gate_strip` paints the strip 0.07 um further out |
+| metal1 spacing at the gate leg of every even-fingered column, same trial | the leg left the strip at the device's centre, which for an even finger count lies between two fingers' contacts, 0.115 um from each | `centre_finger` puts the leg over the finger next to the centre |
+| a cascode finger of 0.45 um holds only one metal2 bar, since two pads of 0.38 um with 0.14 um between them do not both fit on the stripe next to the top gate strip | the unit's width | the drain stripes take the steer bar on the device, and the source stripes reach a foot bar below the ring by metal1 legs |
+
+The first full drawing then passed DRC, LVS and the row at all five corners in one run.
+
+The macro's rows that the DAC bears on, run on a copy of signoff/musth.toml with the trim DAC's layout added and the clock generator and bias block still schematic:
+
+| Row | Run | Drawn DAC | Schematic DAC |
+|---|---|---|---|
+| trim_range | `signoff sim signoff/trial_trimdac.toml trimrange --corner ss_cold` | 23.14 mV | 23.92 mV |
+| trim_range_mismatch | the same run, which also takes the ten samples at ss_cold | 21.92 to 24.03 mV | 22.69 to 25.24 mV |
+| trim_range at tt | `signoff sim signoff/trial_trimdac.toml trimrange --corner tt` | 28.67 mV | |
+| noise | `signoff sim signoff/trial_trimdac.toml noise --corner ff_cold` (85 C) | 170.1 uV | 173 uV |
+| offset_trimmed | `signoff sim signoff/trial_trimdac.toml trim --corner tt --samples 2` | 0.29 and 0.66 mV | |
+| startup | `signoff sim signoff/trial_trimdac.toml stress --corner ss_hot`, and at ff_hot | 4 cycles at both | 4 cycles at both |
+| stress_crossing | the same runs, at 1.9 V | 1.9399 V at ss_hot, 1.942 V at ff_hot | |
+
+The schematic DAC's trim ranges are from `signoff sim signoff/musth.toml trimrange --corner ss_cold` in the same work tree, and its noise and start-up figures are those recorded before the DAC was drawn. The range falls by 0.78 mV at ss_cold with the DAC drawn, about the 3.3% by which each extracted unit is weaker there, and the worst of the ten samples keeps 1.9 mV above the 20 mV limit. We also ran the start-up row, since the drawn DAC adds 118.5 fF of wiring from vbn to vss, and vbn's charging sets part of the start-up. The ss_hot and ff_hot runs, where start-up already took 4 cycles, still take 4.
+
+The planted fault `tests/faults/trimdac_steer_exchanged.patch` gives bit 3's pair its drains in the wrong order in the layout, and LVS catches it. `tests/faults/trim_msb_to_voutp.patch` now wires the MSB's voutn drain to voutp in the layout as well as the schematic, since the macro simulates the extraction once the DAC is drawn. On a patched copy of the project with `make trimdac` run there, the trimrange bench at tt gives no range at all (-0.0001 mV, and -0.0012 to 0.0007 mV over ten samples) against 28.67 mV for the clean design.
 
 ## Crossings
 
