@@ -39,36 +39,6 @@ array set rail [list \
     lower,vdd [expr {$lower - 31.5}] lower,vss [expr {$lower - 32.7}]]
 set rail_width 0.8
 
-proc lane_y {net} {
-    return [expr {$::upper - $::pitch * ($::lane($net) + 1)}]
-}
-
-proc side {band} {
-    return [expr {$band eq "upper" ? 1 : -1}]
-}
-
-# Every vertical metal3 piece is kept, so that pieces of two nets too close together are reported.
-set pieces {}
-proc piece {net x y1 y2} {
-    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    lappend ::pieces [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-}
-
-# A metal3 stub from a terminal to its net: supplies go out to their band's rail, signals into
-# the channel to their lane.
-proc stub {band net x y} {
-    if {$net in {vdd vss}} {
-        set yr $::rail($band,$net)
-        piece $net $x $y $yr
-        stack $x $yr 2 3
-        return
-    }
-    set yl [lane_y $net]
-    piece $net $x $yl $y
-    stack $x $yl 2 3
-    lappend ::reach($net) $x
-}
-
 # metal1 from a stripe out to height y, with via1 at its end
 proc stripe_out {x y0 y} {
     rect m1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y
@@ -110,18 +80,18 @@ proc device {band name kind w l nf d g s b} {
     sdbar $name 1 $yd $xd
     stack $xs $ys 2 3
     stack $xd $yd 2 3
-    stub $band $s $xs $ys
-    stub $band $d $xd $yd
+    band_stub $band $s $xs $ys
+    band_stub $band $d $xd $yd
     set yg [gate_strip $name [expr {-$k}]]
     stack $x $yg 1 3
-    stub $band $g $x $yg
+    band_stub $band $g $x $yg
     if {$b in {vdd vss}} {
         set yr [ringy $name $k]
     } else {
         set yr [ringy $name [expr {-$k}]]
     }
     stack $xb $yr 0 3
-    stub $band $b $xb $yr
+    band_stub $band $b $xb $yr
     set ::cursor [expr {$x + $rx + 0.9 + $::gap}]
 }
 
@@ -138,7 +108,7 @@ proc capacitor {band name a top bottom} {
     stack $xt $yl 2 4
     lappend ::pieces [list $top $xt [expr {$yl - 0.25}] [expr {$yl + 0.25}]]
     lappend ::reach($top) $xt
-    stub $band $bottom [expr {$x + $a / 2.0 + 0.73}] $y
+    band_stub $band $bottom [expr {$x + $a / 2.0 + 0.73}] $y
     set ::cursor [expr {$x + $a / 2.0 + 0.93 + $::gap}]
 }
 
@@ -152,15 +122,15 @@ proc resistor {band name a b l} {
     place $name sky130_fd_pr__res_high_po_0p35 $x $y [list w 0.35 l $l]
     set ya [expr {$y - $k * ($l / 2.0 + 1.0)}]
     stack $x $ya 1 3
-    stub $band $a $x $ya
+    band_stub $band $a $x $ya
     set yb [expr {$y + $k * ($l / 2.0 + 1.0)}]
     set xb [expr {$x + 1.4}]
     rect m1 [expr {$x - 0.125}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] [expr {$yb + 0.19}]
     stack $xb $yb 1 3
-    stub $band $b $xb $yb
+    band_stub $band $b $xb $yb
     set yr [expr {$y + $k * $l / 2.0}]
     stack [expr {$x - 0.74}] $yr 0 3
-    stub $band vss [expr {$x - 0.74}] $yr
+    band_stub $band vss [expr {$x - 0.74}] $yr
     set ::cursor [expr {$xb + 0.9 + $::gap}]
 }
 
@@ -276,7 +246,7 @@ proc divider {} {
     }
     set xr [expr {$xc + $::divider_half}]
     stack $xr [expr {$yc - $ring}] 0 3
-    stub lower vss $xr [expr {$yc - $ring}]
+    band_stub lower vss $xr [expr {$yc - $ring}]
     set ::cursor [expr {$xc + $::divider_half + 0.9 + $::gap}]
 }
 
@@ -442,20 +412,7 @@ foreach band {upper lower} {
     }
 }
 
-# Pieces of two nets closer than the metal3 spacing
-set count [llength $pieces]
-set clashes 0
-for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $pieces $i] n1 x1 a1 b1
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        lassign [lindex $pieces $j] n2 x2 a2 b2
-        if {$n1 ne $n2 && abs($x1 - $x2) < 0.7 && $a1 < $b2 + 0.3 && $a2 < $b1 + 0.3} {
-            puts "clash [lindex $pieces $i] [lindex $pieces $j]"
-            incr clashes
-        }
-    }
-}
-if {$clashes} {error "$clashes metal3 clashes"}
+check_pieces
 
 # Ports in the schematic's order, and the inner nets on their lanes
 foreach net {iref vbp vbn vbnc} {

@@ -43,36 +43,6 @@ array set rail [list \
     lower,vdd [expr {$lower - 11.0}] lower,vss [expr {$lower - 12.2}]]
 set rail_width 0.8
 
-proc lane_y {net} {
-    return [expr {$::upper - $::pitch * ($::lane($net) + 1)}]
-}
-
-proc side {band} {
-    return [expr {$band eq "upper" ? 1 : -1}]
-}
-
-# Every vertical metal3 piece is kept, so that pieces of two nets too close together are reported.
-set pieces {}
-proc piece {net x y1 y2} {
-    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    lappend ::pieces [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
-}
-
-# A metal3 stub from a terminal to its net. Supplies go out to their band's rail, and signals go
-# into the channel to their lane.
-proc stub {band net x y} {
-    if {$net in {vdd vss}} {
-        set yr $::rail($band,$net)
-        piece $net $x $y $yr
-        stack $x $yr 2 3
-        return
-    }
-    set yl [lane_y $net]
-    piece $net $x $yl $y
-    stack $x $yl 2 3
-    lappend ::reach($net) $x
-}
-
 # One MOS with its terminals d g s, w the total width. The even stripes (s) go out on the left,
 # the odd stripes (d) on the right, the gate from the strip on the channel side, and the guard ring
 # from its outer side to the body's rail.
@@ -98,8 +68,8 @@ proc device {band name kind w l nf d g s} {
     sdbar $name 1 $yd $xd
     stack $xs $ys 2 3
     stack $xd $yd 2 3
-    stub $band $s $xs $ys
-    stub $band $d $xd $yd
+    band_stub $band $s $xs $ys
+    band_stub $band $d $xd $yd
     if {$s ni {vdd vss}} {set ::landing($s) [list $xs $ys]}
     set ::landing($d) [list $xd $yd]
     if {[geo $name split]} {gatejoin $name}
@@ -110,10 +80,10 @@ proc device {band name kind w l nf d g s} {
         set inner [expr {$y + $k * ($wf / 2.0 + [geo $name gin])}]
         rect m1 [expr {$x - 0.145}] $inner [expr {$x + 0.145}] [expr {$inner + $k * 0.38}]
     }
-    stub $band $g $x $yg
+    band_stub $band $g $x $yg
     set yr [ringy $name $k]
     stack $xb $yr 0 3
-    stub $band [expr {$p ? "vdd" : "vss"}] $xb $yr
+    band_stub $band [expr {$p ? "vdd" : "vss"}] $xb $yr
     set ::cursor [expr {$x + $rx + 0.9 + $::gap}]
 }
 
@@ -149,16 +119,16 @@ proc resistor {band name a b l} {
     place $name sky130_fd_pr__res_high_po_0p35 $x $y [list w 0.35 l $l]
     set ya [expr {$y - $k * 1.0}]
     stack $x $ya 1 3
-    stub $band $a $x $ya
+    band_stub $band $a $x $ya
     set yb [expr {$y + $k * 1.0}]
     set xb [expr {$x + 1.4}]
     rect m1 [expr {$x - 0.125}] [expr {$yb - 0.19}] [expr {$xb + 0.19}] [expr {$yb + 0.19}]
     stack $xb $yb 1 3
-    stub $band $b $xb $yb
+    band_stub $band $b $xb $yb
     set ::landing($b) [list $xb $yb]
     set yr [expr {$y + $k * 2.9}]
     stack [expr {$x - 0.74}] $yr 0 3
-    stub $band vss [expr {$x - 0.74}] $yr
+    band_stub $band vss [expr {$x - 0.74}] $yr
     set ::cursor [expr {$xb + 0.9 + $::gap}]
 }
 
@@ -299,17 +269,7 @@ foreach strip $strips {
     rect m3 $x1 $y $x2 [expr {$yr - [side $band] * 0.45}]
 }
 
-# Pieces of two nets closer than the metal3 spacing
-set count [llength $pieces]
-for {set i 0} {$i < $count} {incr i} {
-    lassign [lindex $pieces $i] n1 x1 a1 b1
-    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-        lassign [lindex $pieces $j] n2 x2 a2 b2
-        if {$n1 ne $n2 && abs($x1 - $x2) < 0.7 && $a1 < $b2 + 0.3 && $a2 < $b1 + 0.3} {
-            error "metal3 of $n1 and $n2 too close at x = $x1"
-        }
-    }
-}
+check_pieces
 
 # Ports in the schematic's order, and the inner nets on their tracks
 set y [lane_y clk]

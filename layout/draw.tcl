@@ -181,3 +181,55 @@ proc mim {name x y a {b ""}} {
     if {$b eq ""} {set b $a}
     place $name sky130_fd_pr__cap_mim_m3_1 $x $y [list w $a l $b]
 }
+
+# Bands facing a channel
+
+# The clock generator and the bias block stand their devices in two bands that face a channel of
+# metal2 lanes. A script sets ::upper (the upper band's edge on the channel), ::pitch, the lane of
+# each net in ::lane and the rails in ::rail(band,net).
+proc lane_y {net} {
+    return [expr {$::upper - $::pitch * ($::lane($net) + 1)}]
+}
+
+proc side {band} {
+    return [expr {$band eq "upper" ? 1 : -1}]
+}
+
+# Every vertical metal3 piece is kept, so that pieces of two nets too close together are reported.
+set pieces {}
+proc piece {net x y1 y2} {
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    lappend ::pieces [list $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+# A metal3 stub from a terminal to its net. Supplies go out to their band's rail, and signals go
+# into the channel to their lane.
+proc band_stub {band net x y} {
+    if {$net in {vdd vss}} {
+        set yr $::rail($band,$net)
+        piece $net $x $y $yr
+        stack $x $yr 2 3
+        return
+    }
+    set yl [lane_y $net]
+    piece $net $x $yl $y
+    stack $x $yl 2 3
+    lappend ::reach($net) $x
+}
+
+# Pieces of two nets closer than the metal3 spacing
+proc check_pieces {} {
+    set count [llength $::pieces]
+    set clashes 0
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::pieces $i] n1 x1 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::pieces $j] n2 x2 a2 b2
+            if {$n1 ne $n2 && abs($x1 - $x2) < 0.7 && $a1 < $b2 + 0.3 && $a2 < $b1 + 0.3} {
+                puts "clash [lindex $::pieces $i] [lindex $::pieces $j]"
+                incr clashes
+            }
+        }
+    }
+    if {$clashes} {error "$clashes metal3 clashes"}
+}
