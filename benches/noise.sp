@@ -61,7 +61,7 @@ save vinp vinn voutp voutn xdut.xcore.gatep xdut.xcore.gaten
 save xdut.xcore.rightp xdut.xcore.rightn xdut.xcore.leftp xdut.xcore.leftn @itestp[current]
 
 * transient: track state at common mode, hold levels, and the gains at 0.1 V
-tran 20p 150n
+tran 50p 150n
 meas tran gate_p_tran find v(xdut.xcore.gatep) at=61.5n
 meas tran gate_n_tran find v(xdut.xcore.gaten) at=61.5n
 let drop_p = v(xdut.xcore.leftp) - v(vinp)

@@ -37,7 +37,7 @@ Rclk clocksource clk 50
 .options klu
 
 * 32 read instants from the sixth, one linearized point at the end of each hold
-.tran 25n 925n 150n 20p
+.tran 25n 925n 150n 30p
 
 .control
 save voutp voutn

@@ -10,14 +10,14 @@ Vcm common 0 0.6
 Rinp common vinp 50
 Rinn common vinn 50
 
-* clock from 50 ohm, the third hold phase ends at 75 ns
+* clock from 50 ohm, the second hold phase ends at 50 ns
 Vclk clocksource 0 PULSE(0 {vdd} 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
 * KLU, faster on the extracted blocks
 .options klu
 
-.tran 50p 75n
+.tran 50p 50n
 
 .control
 save voutp voutn
@@ -25,7 +25,7 @@ save voutp voutn
 * mid code
 run
 let difference = v(voutp) - v(voutn)
-meas tran mid find difference at=75n
+meas tran mid find difference at=50n
 set mid = "$&mid"
 
 * code 0
@@ -33,7 +33,7 @@ alterparam code5 = 0
 reset
 run
 let difference = v(voutp) - v(voutn)
-meas tran low find difference at=75n
+meas tran low find difference at=50n
 set low = "$&low"
 
 * code 63
@@ -46,7 +46,7 @@ alterparam code0 = 1
 reset
 run
 let difference = v(voutp) - v(voutn)
-meas tran high find difference at=75n
+meas tran high find difference at=50n
 set high = "$&high"
 
 * Measures live in their own plots, so their values are carried in variables.

@@ -26,7 +26,9 @@ PERIOD = 25e-9
 LEVELS = [round(-0.4 + 0.05 * step, 3) for step in range(17)]
 WARM_UP = 3
 MID_CODE = 32
-HELD_CODES = range(16, 49)
+# Trimmed parts hold codes 27 to 36 at every corner, so ten codes each way from mid code leave
+# five to spare. A part that needs a code beyond them stops the bench.
+HELD_CODES = range(22, 43)
 TRIM_CONDITION = (1.8, 27)
 SUPPLIES = (1.7, 1.8, 1.9)
 TEMPERATURES = (-40, 27, 85)
@@ -502,7 +504,8 @@ def main(argv=None):
     spectra = os.environ.get("SIGNOFF_CORNER", "") in arguments.spectra.split(",")
     start = time.time()
 
-    batches = Batches(folder)
+    # The transistor run alone takes about as long as all the block runs together.
+    batches = Batches(folder, width=3)
     try:
         # block runs
         if spectra:

@@ -383,6 +383,72 @@ The figures of the block as it stands:
 
 Start-up now takes four cycles at four corners, the limit of the row. At the fourth read the held outputs are within 0.47 mV of settled at every corner, so the row holds with about half of its 1 mV band. vrst's estimate of 10.9 mV sigma is still the largest part of the margin's spread. The reference diode and the gate's sink (6.1 and 2.8 mV), the pair (3.7 and 3.8 mV), the tail (3.9 mV) and Mztc_source (3.7 mV) are what is left, and the first two cannot grow without slowing start-up.
 
+### Drawn block
+
+The bias block is drawn by `layout/bias.tcl` and signed off alone by `signoff/bias.toml`. Drawn, it needed two circuit changes and one schematic correction, which this section records with the runs that showed them. The macro figures were taken on a scratch copy of signoff/musth.toml that lists the drawn block (`signoff/trial_bias.toml`, since deleted), with the clock generator and the trim DAC still schematic.
+
+#### Start-up with the drawn servo
+
+The first drawing took start-up from 4 to 5 cycles at ss_hot. In `signoff sim signoff/trial_bias.toml stress --corner ss_hot` the held outputs were still 4.7 mV from settled at the fourth read, against 0.67 mV in `signoff sim signoff/musth.toml stress --corner ss_hot` with the schematic block, run at the same time. The servo's gate ran 0.21 V past its final value at 50 ns, against 0.11 V with the schematic.
+
+To find the cause we ran ngspice on copies of the ss_hot stress deck that signoff had written, with the extracted bias subcircuit swapped in and the extracted wiring capacitors of some nets taken out. The post script `musth.stress` then read the held outputs.
+
+| Wiring capacitors taken out | Held outputs at the fourth read (mV) |
+|---|---|
+| none (the first drawing) | 4.7 |
+| all of the block's | 0.25 |
+| tail and predict | 0.08 |
+| ref_drain and sense_drain | 0.69 |
+| those four nets to vss and vdd only | 0.73 |
+| those four nets to one another only | 1.96 |
+| tap and ztc | 3.6 |
+| gate | 7.7 |
+| vbn, vbp or vrst alone | 4.3 to 4.8 |
+
+So the start-up rests on the servo's inner nodes. The drawn tail carries 28 fF of wiring, of which about 10 fF is the four n-wells of the pair, and the mirror node ref_drain 20 fF, the sense side 14 fF and the replica's output 10 fF. A wider pair or a larger mirror had already made start-up take five cycles (see "Reset level under mismatch"), and the drawn wiring does the same.
+
+| Attempt | Held outputs at the fourth read, ss_hot (mV) | Run |
+|---|---|---|
+| Mvbp_detect_sink and Mpredict_sink moved beside the devices they feed, which cut the detector node from 15.1 fF to 9.2 fF | 4.98 | ngspice on the swapped deck |
+| detector lane moved next to the lower band, 7.5 fF | 4.93 | the same |
+| Cgate 0, 2.5, 5, 6.1 and 8 um a side | 8.5, 6.7, 3.2, 1.7 and 2.4 | the same, on the first drawing |
+| Mkick at L = 1.25 and 1.5 | 4.9 and 4.3 | the same |
+| tail and gate source at 1.5 times their width | 2.2 | the same |
+| the same with Cgate at 6.1 um | 0.43, but 1.58 at tt and 1.19 at ss_cold (5 cycles) | the same, and `stress --corner ss_cold,tt` on the trial configuration |
+| tail and gate source at twice their width, Cgate 6.1 um | 0.01 at tt, 3.24 at ss_hot | ngspice on the swapped decks |
+| tail and gate source at twice their width, Cgate 8 um | 0.87 at tt, 0.68 at ss_cold, 0.53 at ss_hot | the same |
+
+The block keeps the last of these. The tail is 12/1 in four fingers (5.8 uA), the gate's source 24/1 in eight, and Cgate 8 x 8 um (0.13 pF). The mismatch table under "Reset level under mismatch" gives the sizes before the block was drawn, the tail at 6/1 and the gate's source at 12/1. With the larger tail the 0.035 pF to ground that the extracted core had needed is too little, since the gate now runs past its final value while the inner nodes charge. Before the bias block was drawn, 0.074 pF to ground had left the held outputs of the extracted core 1.01 mV from settled at the fourth read at ss_hot, which is why that capacitor had been lightened to 0.035 pF.
+
+#### The gate's sink and the finger model
+
+Drawn, the extracted vrst sat 10 mV above the schematic's at both ss corners and 10 to 11 mV below it at both ff corners, and matched it at tt. The cause was the sink Mgate_sink. The schematic wrote it as one device with W = 8 and nf = 8, and the extraction gives eight single-finger devices. At the same bias, ngspice gives the nf = 8 device 4.56 uA against 4.98 uA for eight W = 1 devices (ff, -40 C). Swapping that one device between the two forms in an operating point of the block alone moved vrst by -10.1 mV at ff_cold and +9.0 mV at ss_cold. The schematic now repeats the sink as eight W = 1 devices, as drawn, so that schematic and layout agree at every corner. The review had tuned the split diodes against the nf = 8 form, so the sink now copies the diodes four to one exactly, and vrst spreads from 0.436 V to 0.464 V over the corners instead of 0.445 V to 0.453 V.
+
+#### Other faults met while drawing
+
+| What failed | Cause | Fix |
+|---|---|---|
+| 55 metal1 spacing errors of 0.135 um under narrow multi-finger devices | the gate strip of draw.tcl sits at the inner edge of the gate contacts, and a narrow device's diffusion lies 0.025 um off where `mos` expects it | the bias script's own `gate_strip`, held 0.05 um back from that edge and grown outwards |
+| LVS at the 1% edge for the input cascodes | the generator draws a 5/11 um finger as 0.45 um | the schematic takes the drawn 4.95 um, and 9.96 um for the 0.83 um fingers of Min and Mvbp_sink |
+| the noise bench's operating point failed, with a singular matrix at two divider nodes | the dummy segments' heads were strapped to each other but not to the guard ring, so they floated. LVS drops a shorted dummy and could not see it | the strap runs on to the ring |
+
+#### The macro's rows with the bias block drawn
+
+The figures below come from a copy of signoff/musth.toml that lists all four blocks as drawn, so every block is simulated from its extraction. The earlier runs above had the clock generator and the trim DAC as schematics.
+
+| Row | Figure | Limit | Run |
+|---|---|---|---|
+| startup | 4 cycles at all five corners; held outputs 0.97, 0.73, 0.96, 0.08 and 0.68 mV from settled at the fourth read at tt, ss_cold, ss_hot, ff_cold and ff_hot | at most 4 | `stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` |
+| stress, stress_crossing | 1.9455 V at ff_cold, and 1.9481 V at ss_cold and 1.9 V | at most 1.95 V | the same run |
+| stability | 12.83% at ff_cold (servo), 9.95% on vrst | at most 20% | `stability --corner ff_cold` |
+| right_plate, source_margin | 0.3366 V and 133.5 mV | at least 0.15 V and 100 mV | `hold --corner ss_cold --samples 10 -j 2` |
+| right_plate_mismatch, source_margin_mismatch | 0.3216 V (sample 5) and 113.9 mV (sample 9) | at least 0.15 V and 100 mV | the same run |
+| noise | 169.9 uV | at most 200 uV | `noise --corner ff_cold` |
+
+With the schematic bias block these rows stood at 4 cycles, 10.2%, 0.323 V and 129.5 mV under mismatch, and 173 uV.
+
+Start-up holds at every corner, but at tt and ss_hot the held outputs are within 0.05 mV of the 1 mV band at the fourth read. The source margin fell by 16 mV under mismatch and by 2.5 mV on the nominal part (from 136.0 mV), and the drawn vrst at ss_cold sits 10 mV above the former schematic's.
+
 ## Trim DAC
 
 The DAC sinks current from both follower outputs through six binary-weighted cascoded sinks at vbn and vbnc. Each bit steers its current to voutp when set and to voutn when clear, so a higher code lowers voutp minus voutn. The sinks copy the bias block's input mirror at 2 uA per um of width, with L = 3 um, in fingers of one unit each.
@@ -543,7 +609,7 @@ The error and noise model (musth/model.py) carries the figures that are too long
 | hold capacitor | C_h, the sum of the hold capacitor's MIM units | the units that the netlist connects between leftp and rightp, each simulated alone in an AC run |
 | pedestal | v_right = P(v_d), fifth order | static run, held right plates at the end of each hold phase |
 | follower | v_out = F(v_right), fifth order | static run, held outputs at the same instant |
-| offset against code | D(code, V, T) | operating points in track, every code at 1.8 V and 27 C and codes 16 to 48 at the other eight conditions |
+| offset against code | D(code, V, T) | operating points in track, every code at 1.8 V and 27 C and codes 22 to 42 at the other eight conditions |
 | untrimmed spread and its drift | delta of sigma from the samples, offset = D + delta (1 + kappa(V, T)) | operating points of 20 mismatch samples at mid code at nine conditions |
 | noise | gain sqrt(2 k T / C_h) from track, with the hold noise beside it | kT/C from C_h, and a .noise run of the hold state with the plates set by sources through 1 kH |
 
@@ -599,3 +665,25 @@ The model's offset after trim lies within 0.1 mV of the transistors' in every sa
 ### Planted fault
 
 tests/faults/boot_capacitor_quarter.patch draws and netlists the bootstrap capacitor 7 um square instead of 14 um. In the fault run of `signoff run signoff/musth.toml --only faults` at tt, R(S1) is 327 ohm at 0.6 V with a slope of 1255 ohm/V, the transistor SFDR is 45.18 dBc, the model's 64-sample SFDR 41.76 dBc and its 1024-sample SFDR 41.74 dBc, so row model_sfdr_long fails, as it does at the one corner where it runs. Where R(S1) dominates, the model stays within 3.4 dB of the transistors, on the pessimistic side. Its cubic fit of R(S1) leaves 11 ohm rms there, against 0.002 ohm in the design.
+
+## CPU time
+
+Drawing the blocks made every macro run larger. Magic extracts each finger as its own device, so the trim DAC alone went from 36 MOS in its schematic to 160, and the trim deck's runs took 55% longer with only the DAC drawn (21.8 s against 14.1 s for the same five runs). The whole sign-off of signoff/musth.toml with the clock generator and the DAC drawn took 212 CPU-minutes before the changes below, on a machine shared with other runs, against 152 for the whole CI run before the blocks were drawn. The model bench took 70 of them, since nearly every one of its 328 operating points needs gmin stepping and each now costs more.
+
+We took the time out where it bought no accuracy, and checked each change against the figures that it touches. Each moved by far less than a tenth of its row's margin. Every figure below was run on the same netlists before and after the change.
+
+| Change | Figures before and after | CPU |
+|---|---|---|
+| trim bench step 200 ps in place of 50 ps, since the edges are set by the truncation error | offsets at codes 32, 40 and 24 at 1.8 V and 27 C, 32 at 1.7 V and -40 C and 32 at 1.9 V and 85 C, tt: -0.4397, -7.8011, 6.9206, -0.3741 and -0.4832 mV against -0.4397, -7.8008, 6.9209, -0.3742 and -0.4832 mV | five runs 14.8 s against 26.2 s |
+| trim bench runs each condition once (the untrimmed offset is the search's first step) | none | 14 runs a sample in place of 15 |
+| trim bench settles two clock cycles in place of three | ten mismatch samples at tt, frozen netlists with the DAC drawn, each trimmed in full both ways: the same code in all ten, offset after trim within 2.6 uV, before within 0.5 uV | 42.2 to 47.6 s a sample against 61.6 to 66.5 s |
+| hold bench step 50 ps in place of 20 ps | ss_cold: gain 0.9096 both, lowest right plate 0.33177 against 0.33192 V, source margin 138.07 against 137.90 mV | 32 s a run against 51 s |
+| hold bench two cycles of each sign in place of three | ss_cold: gain 0.9096925 against 0.9096950, lowest right plate 0.325284 against 0.326073 V, source margins 155.17, 147.13 and 144.44 against 155.28, 146.62 and 144.41 mV | 43 s against 57 s |
+| trimrange bench step 50 ps in place of 20 ps | ss_cold: 24.1125 against 24.1131 mV | |
+| stability bench largest step 200 ps in place of 50 ps | ff_cold: 10.23 against 10.24% | 10.5 s a run against 32 s |
+| KLU in the transient benches (hold, sfdr, trackbw, trimrange, stability, core, the trim deck and the model's static run) | hold at tt: gain 0.8988303 against 0.8988306, lowest right plate 0.337048 against 0.337137 V, source margins within 0.1 mV. sfdr at ss_cold 76.80 dBc both ways, at ff_cold 93.05 against 93.43 dBc, where the figure is the integration's (see "Model against transistors") | hold 46 s against 56 s, sfdr 4.8 min against 6.9 min |
+| the model's operating points skip the direct Newton iterations (`.options noopiter`), which fail on nearly every point | the 328 offsets at ss_cold the same to 1e-8 mV | 138 s against 218 s |
+| the model fits its spectra, and runs the sfdr bench's deck beside them, only at tt, where rows model_sfdr and model_sfdr_long judge them. Elsewhere it gives the trim population, which the stretch row judges at every corner, from its operating points alone | none at tt. The other corners no longer print the model's parameters and spectra | about 5 CPU-minutes a corner |
+| the stress crossings run each corner only at the supply that its own stress run does not use | none. Every corner is still judged at 1.7 V and 1.9 V | 11 stress runs in place of 15 |
+
+Two trials did not pay. The stress bench keeps the default solver and its 50 ps step, since the start-up row reads the held outputs within 0.05 mV of its 1 mV band at tt and ss_hot. KLU breaks .noise, so the noise bench and the model's noise run keep the default solver too. `.options bypass=1` in the trim deck moved the offsets by 0.3 mV, and `method=gear` and a larger step gave no gain. A trim run of one clock cycle moved a code step by 1.2%, 96 uV at code 40.
