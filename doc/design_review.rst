@@ -209,5 +209,5 @@ Before the clock generator, trim DAC and bias block were drawn, their layout pla
    * - 6
      - Bias block: the divider's end-dummy resistors were not in the schematic.
      - minor
-     - BIASFIX6
-     - BIASRUN6
+     - Both dummy segments are written into the schematic at their drawn length of 21.5 um, with both ends and the body on vss. The divider is 9 and 11 segments of 21.5 um, a tap of 0.550 against 0.5512.
+     - ``signoff run signoff/bias.toml``: LVS match (signoff drops shorted dummies in its own compare, so the listing changes nothing there), and vrst 0.436 to 0.464 V over the corners against 0.40 to 0.50 V.

@@ -91,7 +91,8 @@ def source_of(bench, netlist, extracted):
         return "model"
     if netlist == "layout":
         return "extracted"
-    if netlist == "schematic":
+    # signoff says "configured" where every listed cell has a layout, "schematic" where some do not
+    if netlist in ("schematic", "configured"):
         if not extracted:
             return "schematic"
         return "extracted core" if extracted == {"musth_core"} else "extracted blocks"

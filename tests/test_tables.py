@@ -115,3 +115,10 @@ parasitics = "c"
     table = rows(run)
     assert table["Held gain"][5] == "extracted blocks"
     assert table["Held gain of the extracted core"][5] == "extracted"
+
+
+def test_configured_netlists_read_as_the_extracted_cells(run):
+    values = run / "macro" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(",schematic", ",configured"))
+    assert make(run) == 0
+    assert rows(run)["Held gain"][5] == "extracted core"

@@ -20,38 +20,46 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit 7bc7870, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending is empty. The core is drawn, and every bench simulates its extracted netlist (Magic, capacitance only) inside the macro, with the clock generator, trim DAC and bias block as schematics. The signoff command labels the rows of a configuration of kind models "met on the schematic" whatever its cells' views are. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit f76e6c9, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending lists only the whole macro, whose top-level layout is not built yet. The four blocks (the core, the clock generator, the trim DAC and the bias block) are drawn, and every bench simulates their extracted netlists (Magic, capacitance only) under the schematic top cell, which carries the estimated wire loads between them. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89884 | V/V | tt | 0.89884 | 0.89884 | met on the schematic |
-| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.9096 | V/V | ss_cold | 0.88714 | 0.9096 | met on the schematic |
-| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | 4 | 4 | met on the schematic |
-| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.23 | % | ff_cold | 3.81 | 10.23 | met on the schematic |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.14 | dBc | ss_cold | 76.14 | 87.85 | met on the schematic |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | 529.3 | 1159.4 | met on the schematic |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | 0.252 | 0.673 | met on the schematic |
-| Trim range each way from mid code, differential output | at least 20 | 24.113 | mV | ss_cold | 24.113 | 32.299 | met on the schematic |
-| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | 151.6 | 173.4 | met on the schematic |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9457 | V | ff_cold | 1.7405 | 1.9457 | met on the schematic |
-| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | 1.9147 | 1.9147 | met on the schematic |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.81 | dB | tt | 0.81 | 0.81 | met on the schematic |
-| SFDR stretch | at least 66 | 76.14 | dBc | ss_cold | 76.14 | 87.85 | met on the schematic (stretch) |
-| Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.07 | mV | ss_cold | 138.07 | 671.65 | met on the schematic |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | 0.33177 | 0.35252 | met on the schematic |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.53 | mV | ss_cold sample 7 | 129.53 | 160.34 | met on the schematic |
-| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | 0.32348 | 0.33834 | met on the schematic |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | 0.161 | 0.696 | met on the schematic |
-| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9459 | V | ss_cold vdd=1.9 | 1.7401 | 1.9459 | met on the schematic |
-| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | 23.475 | 24.743 | met on the schematic |
-| Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.41 | dBc | tt | 82.41 | 82.41 | met on the schematic |
+| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89885 | V/V | tt | 0.89885 | 0.89885 | met |
+| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.90953 | V/V | ss_cold | 0.88707 | 0.90953 | met |
+| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | 4 | 4 | met |
+| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 12.83 | % | ff_cold | 6.79 | 12.83 | met |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.75 | dBc | ss_cold | 75.75 | 93.05 | met |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 525.4 | MHz | ss_hot | 525.4 | 1154.5 | met |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.722 | mV | tt sample 2 | 0.204 | 0.722 | met |
+| Trim range each way from mid code, differential output | at least 20 | 24.462 | mV | ss_cold | 24.462 | 32.516 | met |
+| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 169.9 | uV | ff_cold temp=85 | 150.7 | 169.9 | met |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9455 | V | ff_cold | 1.7431 | 1.9455 | met |
+| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9555 | mW | tt | 1.9555 | 1.9555 | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.44 | dB | tt | 0.44 | 0.44 | met |
+| SFDR stretch | at least 66 | 75.75 | dBc | ss_cold | 75.75 | 93.05 | met (stretch) |
+| Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | 100 | 100 | met (stretch) |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.54 | mV | ss_cold | 133.54 | 678.78 | met |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33402 | V | ff_cold | 0.33402 | 0.34829 | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 113.15 | mV | ss_cold sample 9 | 113.15 | 156.36 | met |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.3221 | V | ss_cold sample 5 | 0.3221 | 0.35182 | met |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.736 | mV | ss_cold sample 2 | 0.188 | 0.736 | met |
+| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9481 | V | ss_cold vdd=1.9 | 1.9431 | 1.9481 | met |
+| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7451 | V | ff_cold vdd=1.7 | 1.7395 | 1.7451 | met |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.372 | mV | ss_cold sample 7 | 23.372 | 25.198 | met |
+| Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.47 | dBc | tt | 82.47 | 82.47 | met |
 
-The drawn core alone passes `signoff run signoff/musth_core.toml` (SIGNOFF PASS in the same run): no DRC error, an LVS match, its planted fault caught, and a held gain of 0.887 to 0.910 on the extracted core at the five corners (row core_function). It is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2). doc/layout.md describes it.
+Each drawn block also passes its own configuration in the same run, which ends SIGNOFF PASS for each: no DRC error, an LVS match, its row met on the extracted block alone at the five corners, and its planted fault caught where it has one. doc/layout.md describes the blocks.
+
+| Block | Configuration | Row | Figure over the five corners | Size (um) | Area (um2) |
+|---|---|---|---|---|---|
+| core | signoff/musth_core.toml | held gain, 0.75 to 1 | 0.887 to 0.910 | 391.3 by 83.0 | 32,477 |
+| clock generator | signoff/clkgen.toml | smallest non-overlap gap, at least 0.1 ns | 0.236 ns at ff_cold | 92.95 by 49.6 | 4,610 |
+| trim DAC | signoff/trimdac.toml | largest DNL, at most 0.5 LSB | 0.0005 LSB at ss_hot | 244.2 by 27.9 | 6,811 |
+| bias block | signoff/bias.toml | vrst, 0.40 to 0.50 V | 0.436 V at ff_cold, 0.464 V at ss_hot | 254.2 by 70.0 | 17,793 |
 
 ![Core layout](doc/layout.png)
 
-The plots below and those of the datasheet were made by `python3 doc/plots.py` from the same run, and the layout picture by `$PYTHON_EXE doc/layout_png.py` from its GDS: the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
+The plots below and those of the datasheet were made by `python3 doc/plots.py` from the same run, and the layout pictures by `$PYTHON_EXE doc/layout_png.py` from the GDS files that `make layout` builds: the core above, the held-output spectrum at typical, and the held gain of the bandwidth tones at three corners.
 
 ![Spectrum at typical](doc/spectrum_tt.png)
 
@@ -86,7 +94,31 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-In the CI run (`.ci/run` in a clean clone with an empty HOME), `make check` (pytest, the core's drawing and the whole sign-off of both configurations) took 1281 s, 21 min 21 s, on 8 cores.
+In the CI run of the results above (`.ci/run` in a clean clone of f76e6c9 with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks and the whole sign-off of the five configurations) took 1958 s, 32 min 38 s, and `.ci/run` took 32 min 40 s of wall time and 184.4 minutes of user CPU time (11,063 s, with 133 s of system time), from `/usr/bin/time -v`. Both are over the aims of 30 minutes and 152 CPU-minutes that held before the blocks were drawn, and under the 200 CPU-minutes at which a 2-core machine would run out of CI's 120 minutes. Drawing the blocks made every macro run larger, since Magic extracts each finger as its own device, and the design notes ("CPU time") give what we took out of the benches and what did not pay. A trim sample took 62.3 s of CPU on average in that run (47.9 to 79.1 s), against the architecture's 60 s.
+
+The CPU time of each bench below is from `python3 doc/cpu_time.py` on that run's build/signoff. It sums each run's time from its start to the last write of its log, which with one single-threaded run to a core is its CPU time, and takes the trim and model benches' own counts. The runs shared 8 cores with up to ten processes at once, so the sum, 191.8 minutes, stands a little above the measured user time.
+
+| Configuration | Bench | Runs | CPU (min) |
+|---|---|---|---|
+| musth | sfdr | 5 | 43.8 |
+| musth | model | 5 | 35.1 |
+| musth | trim | 30 | 31.2 |
+| musth | trackbw | 5 | 19.1 |
+| musth | hold | 15 | 17.9 |
+| musth | faults | 6 | 15.2 |
+| musth | stress | 11 | 12.3 |
+| musth | trimrange | 15 | 5.9 |
+| musth | noise | 5 | 5.7 |
+| musth | stability | 5 | 1.7 |
+| musth_core | core | 5 | 0.9 |
+| trimdac | trimdac | 5 | 0.8 |
+| clkgen | clkgen | 5 | 0.7 |
+| bias | bias | 5 | 0.6 |
+| musth_core | layout checks | 1 | 0.3 |
+| bias | layout checks | 1 | 0.2 |
+| trimdac | layout checks | 1 | 0.2 |
+| clkgen | layout checks | 1 | 0.2 |
+| all | | 126 | 191.8 |
 
 ## Files
 

@@ -51,11 +51,13 @@ The clock sets the phase directly. While clk is high the macro tracks, and the f
 
 | Event | Time | Source |
 |---|---|---|
-| trke falls, S2 opens (sampling instant) | about 0.4 ns after clk falls at typical | design notes, clock generator |
-| trk falls, S1 opens | 0.21 to 0.38 ns after trke, 0.28 ns at typical | clkgen block bench at each corner, design notes |
-| hld rises, S3 closes | 0.29 to 0.59 ns after trk | the same runs |
+| trke falls, S2 opens (sampling instant) | 0.62 to 1.11 ns after clk falls, 0.81 ns at typical | clkgen bench of the run below, `clkgen/spec/clkgen` |
+| trk falls, S1 opens | 0.24 to 0.41 ns after trke, 0.31 ns at typical | the same runs |
+| hld rises, S3 closes | 0.40 to 0.74 ns after trk, 0.52 ns at typical | the same runs |
 | output valid | 11.5 ns after clk falls | every bench |
-| clk rises, hld falls, then trk and trke rise | 12.5 ns after clk falls, trk 0.31 to 0.59 ns after hld | clkgen block bench |
+| clk rises, hld falls, then trk and trke rise | hld 0.29 to 0.57 ns after clk rises, trk 0.46 to 0.84 ns after hld | the same runs |
+
+The drawn clock generator is slower than the plan of the architecture, whose gaps were 0.2 to 0.6 ns. Its wiring adds 4 to 20 fF to every node, and the MIM loads that keep its nodes within the device-voltage limit could not shrink to make up for it (design notes, clock generator). At ss the gaps are 0.70 to 0.84 ns, and hld rises 2.3 ns after clk falls, which leaves the followers 9.2 ns of the hold phase to settle.
 
 Output valid is 11.5 ns after the falling clock edge. That is the instant at which every bench reads the held output (the end of the hold phase, 1 ns before the rising edge), and the figures below hold there. We check the output at no earlier time, so the ADC should take its sample at 11.5 ns, before the next rising edge starts the track phase.
 
@@ -65,13 +67,13 @@ The offset is trimmed once per part, at 1.8 V and 27 C with the clock running. T
 
 The code is then held, unchanged, over 1.7 to 1.9 V and -40 to 85 C. The offset after trim is the largest magnitude over those nine conditions. The trim moves the output by the DAC current over the follower's gm, and gm moves with temperature, so a large untrimmed offset stays less well trimmed at the ends of the range.
 
-For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run below) had -3.104 mV before trim. The search read codes 32, 16, 24, 28, 30 and 29. The sign search ended at 28 (+0.568 mV), the neighbour check took 29 (-0.308 mV), and the worst held offset was 0.673 mV, at 1.9 V and -40 C. `make trim CORNER=tt SAMPLES=0` runs the procedure on the nominal part (musth/trim.py holds the search, musth/trim_bench.py the bench), and prints the offset before trim, the offset after trim and the code.
+For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run below) had -3.065 mV before trim. The search read codes 32, 16, 24, 28, 30 and 29. The sign search ended at 28 (+0.544 mV), the neighbour check took 29 (-0.355 mV), and the worst held offset was 0.722 mV, at 1.9 V and -40 C. `make trim CORNER=tt SAMPLES=0` runs the procedure on the nominal part (musth/trim.py holds the search, musth/trim_bench.py the bench), and prints the offset before trim, the offset after trim and the code.
 
 ## Results
 
-Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted core (Magic, capacitance only) inside the macro with the clock generator, trim DAC and bias block as schematics, and their rows are marked "extracted core". The row of signoff/musth_core.toml simulates the extracted core alone and is marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints, without the words "on the schematic" that it adds to every row of a configuration of kind models.
+Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted netlists (Magic, capacitance only) of all four drawn blocks, the core, the clock generator, the trim DAC and the bias block, under the schematic top cell, which carries the estimated wire loads between them. Their rows are marked "extracted blocks". The rows of signoff/musth_core.toml, clkgen.toml, trimdac.toml and bias.toml simulate one extracted block alone and are marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints.
 
-The figures below are from the whole sign-off run of both configurations that `.ci/run` made on 2026-12-25 in a clean clone of commit 7bc7870, which ended SIGNOFF PASS on both. The table is made by `python3 doc/tables.py`, which reads build/signoff/musth/spec and build/signoff/musth_core/spec and rewrites it, and it is regenerated from each new run.
+The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-25 in a clean clone of commit f76e6c9, which ended SIGNOFF PASS on each. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -87,29 +89,33 @@ A row with `temp=85` or `vdd=1.9` in its corner sets that value over the corner'
 
 | Row | Limit | Worst | Unit | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89884 | V/V | tt | extracted core | `musth/spec/hold/tt` | met |
-| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.9096 | V/V | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
-| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | extracted core | `musth/spec/stress/tt` | met |
-| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 10.23 | % | ff_cold | extracted core | `musth/spec/stability/ff_cold` | met |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 76.14 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 529.3 | MHz | ss_hot | extracted core | `musth/spec/trackbw/ss_hot` | met |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.673 | mV | tt sample 2 | extracted core | `musth/spec/trim/tt_sample_2` | met |
-| Trim range each way from mid code, differential output | at least 20 | 24.113 | mV | ss_cold | extracted core | `musth/spec/trimrange/ss_cold` | met |
-| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 173.4 | uV | ff_cold temp=85 | extracted core | `musth/spec/noise/ff_cold_temp_85` | met |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9457 | V | ff_cold | extracted core | `musth/spec/stress/ff_cold` | met |
-| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9147 | mW | tt | extracted core | `musth/spec/sfdr/tt` | met |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.81 | dB | tt | model | `musth/spec/model/tt` | met |
-| SFDR stretch | at least 66 | 76.14 | dBc | ss_cold | extracted core | `musth/spec/sfdr/ss_cold` | met (stretch) |
+| Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89885 | V/V | tt | extracted blocks | `musth/spec/hold/tt` | met |
+| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.90953 | V/V | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
+| Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | extracted blocks | `musth/spec/stress/tt` | met |
+| Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 12.83 | % | ff_cold | extracted blocks | `musth/spec/stability/ff_cold` | met |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.75 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 525.4 | MHz | ss_hot | extracted blocks | `musth/spec/trackbw/ss_hot` | met |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.722 | mV | tt sample 2 | extracted blocks | `musth/spec/trim/tt_sample_2` | met |
+| Trim range each way from mid code, differential output | at least 20 | 24.462 | mV | ss_cold | extracted blocks | `musth/spec/trimrange/ss_cold` | met |
+| Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 169.9 | uV | ff_cold temp=85 | extracted blocks | `musth/spec/noise/ff_cold_temp_85` | met |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9455 | V | ff_cold | extracted blocks | `musth/spec/stress/ff_cold` | met |
+| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9555 | mW | tt | extracted blocks | `musth/spec/sfdr/tt` | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.44 | dB | tt | model | `musth/spec/model/tt` | met |
+| SFDR stretch | at least 66 | 75.75 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | model | `musth/spec/model/tt` | met (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 138.07 | mV | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33177 | V | ss_cold | extracted core | `musth/spec/hold/ss_cold` | met |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 129.53 | mV | ss_cold sample 7 | extracted core | `musth/spec/hold/ss_cold_sample_7` | met |
-| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32348 | V | ss_cold sample 10 | extracted core | `musth/spec/hold/ss_cold_sample_10` | met |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.696 | mV | ff_hot sample 2 | extracted core | `musth/spec/trim/ff_hot_sample_2` | met |
-| Largest device voltage as in the stress row, at 1.7 V and 1.9 V at every corner (the supply crossings) | at most 1.95 | 1.9459 | V | ss_cold vdd=1.9 | extracted core | `musth/spec/stress/ss_cold_vdd_1.9` | met |
-| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.475 | mV | ss_cold sample 2 | extracted core | `musth/spec/trimrange/ss_cold_sample_2` | met |
-| Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.41 | dBc | tt | model | `musth/spec/model/tt` | met |
-| Held gain of the extracted core alone, +-0.4 V differential DC inputs, clocks with real edges, loaded as in the macro | at least 0.75, at most 1 | 0.90961 | V/V | ss_cold | extracted | `musth_core/spec/core/ss_cold` | met |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.54 | mV | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33402 | V | ff_cold | extracted blocks | `musth/spec/hold/ff_cold` | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 113.15 | mV | ss_cold sample 9 | extracted blocks | `musth/spec/hold/ss_cold_sample_9` | met |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.3221 | V | ss_cold sample 5 | extracted blocks | `musth/spec/hold/ss_cold_sample_5` | met |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.736 | mV | ss_cold sample 2 | extracted blocks | `musth/spec/trim/ss_cold_sample_2` | met |
+| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9481 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress/ss_cold_vdd_1.9` | met |
+| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7451 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress/ff_cold_vdd_1.7` | met |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.372 | mV | ss_cold sample 7 | extracted blocks | `musth/spec/trimrange/ss_cold_sample_7` | met |
+| Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.47 | dBc | tt | model | `musth/spec/model/tt` | met |
+| Held gain of the extracted core alone, +-0.4 V differential DC inputs, clocks with real edges, loaded as in the macro | at least 0.75, at most 1 | 0.90955 | V/V | ss_cold | extracted | `musth_core/spec/core/ss_cold` | met |
+| Smallest non-overlap interval of the extracted clock generator alone (trke falling to trk falling, trk falling to hld rising, hld falling to trk rising), each output loaded as in the macro, from a clock with real edges | at least 0.1 | 0.23624 | ns | ff_cold | extracted | `clkgen/spec/clkgen/ff_cold` | met |
+| Largest differential nonlinearity, as a magnitude, of the extracted trim DAC's differential output current over its 64 codes, with its bias from a mirror as in the macro and its outputs held at the followers' output level | at most 0.5 | 0.0005 | LSB | ss_hot | extracted | `trimdac/spec/trimdac/ss_hot` | met |
+| Reset level vrst of the extracted bias block alone, from iref of 20 uA after a supply ramp, loaded as in the macro | at least 0.4, at most 0.5 | 0.43563 | V | ff_cold | extracted | `bias/spec/bias/ff_cold` | met |
 
 <!-- end of results -->
 
@@ -121,7 +127,7 @@ The noise row is an estimate from two .noise runs, since ngspice has no periodic
 
 The plots of this datasheet are made by `python3 doc/plots.py` from the spec folder of the run above, and the layout picture by `$PYTHON_EXE doc/layout_png.py` from that run's GDS.
 
-The held-output spectrum at typical is the sfdr bench's run on the extracted core, 64 coherent samples of a 70.625 MHz tone at -1 dBFS. Its largest spur is the third harmonic, which folds to 11.875 MHz.
+The held-output spectrum at typical is the sfdr bench's run on the extracted blocks, 64 coherent samples of a 70.625 MHz tone at -1 dBFS. Its largest spur is the third harmonic, which folds to 11.875 MHz.
 
 ![Spectrum at typical](spectrum_tt.png)
 
@@ -131,7 +137,7 @@ The track bandwidth comes from held samples of coherent tones from 50 ohm per si
 
 ## Model
 
-The error and noise model (musth/model.py) gives the figures that are too long for transistor runs, a 1024-sample spectrum with noise and a trim population of 200 parts. The model bench takes its parameters from block runs at each corner on the same netlists as the other benches, so the extracted core: R(S1) against the input level with the track error it makes on the hold capacitor, the pedestal and the follower's static transfer, the offset against trim code with the DAC's simulated steps, the untrimmed spread of 20 mismatch samples, the sampled kT/C noise and the hold noise. At typical it runs the sfdr bench's deck beside its block runs, and row model_sfdr holds the model's SFDR within 3 dB of the transistors' under the same conditions. doc/design_notes.md gives the comparison, also at -20 dBFS, and the parameters.
+The error and noise model (musth/model.py) gives the figures that are too long for transistor runs, a 1024-sample spectrum with noise and a trim population of 200 parts. The model bench takes its parameters from block runs on the same netlists as the other benches, so the extracted blocks: R(S1) against the input level with the track error it makes on the hold capacitor, the pedestal and the follower's static transfer, the offset against trim code with the DAC's simulated steps, the untrimmed spread of 20 mismatch samples, the sampled kT/C noise and the hold noise. At typical, where its spectral rows are judged, it fits the spectra and runs the sfdr bench's deck beside its block runs, and row model_sfdr holds the model's SFDR within 3 dB of the transistors' under the same conditions. At the other corners it gives the trim population alone, from its operating points. doc/design_notes.md gives the comparison, also at -20 dBFS, and the parameters.
 
 SFDR against input level below is the model's at typical, with its noise and without. Without noise the third harmonic sets the SFDR down to about -12 dBFS and falls 2 dB for each dB of level. Below that a second harmonic of the held transfer, 102.7 dB under the carrier at -1 dBFS, takes over and falls 1 dB for each dB. With noise a noise bin is the largest spur at every level of the sweep.
 
@@ -145,4 +151,14 @@ The offset before and after trim below shows the model's population at typical b
 
 ![Core layout](layout.png)
 
-The drawn core (both bootstrapped switches, the hold capacitors, S2, S3 and both followers with their current sources and output capacitors) is 391.3 um by 83.0 um, 32,477 um2 (musth_core.area_um2 in the same run). doc/layout.md describes it. The rest of the macro, which is the clock generator, the trim DAC, the bias block and the top-level wiring, is not drawn yet, so the macro's area is not known.
+The four blocks are drawn and each is signed off alone, but the top-level wiring that joins them is not drawn yet, so the macro's outline and area are not known. doc/layout.md describes each block.
+
+| Block | Width by height (um) | Area (um2) | Figure |
+|---|---|---|---|
+| core (both bootstrapped switches, the hold capacitors, S2, S3, both followers with their current sources and output capacitors) | 391.3 by 83.0 | 32,477 | musth_core.area_um2 |
+| clock generator | 92.95 by 49.6 | 4,610 | clkgen.area_um2 |
+| trim DAC | 244.2 by 27.9 | 6,811 | trimdac.area_um2 |
+| bias block | 254.2 by 70.0 | 17,793 | bias.area_um2 |
+| all four | | 61,691 | |
+
+The areas are from the same run.

@@ -685,5 +685,13 @@ We took the time out where it bought no accuracy, and checked each change agains
 | the model's operating points skip the direct Newton iterations (`.options noopiter`), which fail on nearly every point | the 328 offsets at ss_cold the same to 1e-8 mV | 138 s against 218 s |
 | the model fits its spectra, and runs the sfdr bench's deck beside them, only at tt, where rows model_sfdr and model_sfdr_long judge them. Elsewhere it gives the trim population, which the stretch row judges at every corner, from its operating points alone | none at tt. The other corners no longer print the model's parameters and spectra | about 5 CPU-minutes a corner |
 | the stress crossings run each corner only at the supply that its own stress run does not use | none. Every corner is still judged at 1.7 V and 1.9 V | 11 stress runs in place of 15 |
+| trackbw bench step 30 ps in place of 20 ps | tt 769.0 against 770.4 MHz, ss_hot 525.3 against 525.4 MHz | 2.7 min a run against 3.5 min |
+| noise bench's transient at 50 ps in place of 20 ps | ff_cold at 85 C: 169.9 uV both ways, track 76.6 and hold 151.7 uV, and the gate and R(S1) checks pass | 28 s against 45 s |
+| trimrange bench settles two clock cycles in place of three | ss_cold: 24.4122 against 24.4618 mV | 17 s a run |
+| the model holds codes 22 to 42 at the eight conditions away from the trim condition, in place of 16 to 48 | none. The populations of the run before held codes 27 to 36 at every corner, and a part that needs a code beyond the table stops the bench | 168 operating points in place of 264 |
 
-Two trials did not pay. The stress bench keeps the default solver and its 50 ps step, since the start-up row reads the held outputs within 0.05 mV of its 1 mV band at tt and ss_hot. KLU breaks .noise, so the noise bench and the model's noise run keep the default solver too. `.options bypass=1` in the trim deck moved the offsets by 0.3 mV, and `method=gear` and a larger step gave no gain. A trim run of one clock cycle moved a code step by 1.2%, 96 uV at code 40.
+The model bench also runs three of its simulations at once in place of two, which shortens its wall time at tt, where the transistor run alone takes as long as the block runs together.
+
+Several trials did not pay. The stress bench keeps the default solver and its 50 ps step, since the start-up row reads the held outputs within 0.05 mV of its 1 mV band at tt and ss_hot. KLU breaks .noise, so the noise bench and the model's noise run keep the default solver too. `.options bypass=1` in the trim deck moved the offsets by 0.3 mV, and `method=gear` and a larger step gave no gain. A trim run of one clock cycle moved a code step by 1.2%, 96 uV at code 40, and a larger truncation tolerance (trtol of 14 or 30) saved little. The sfdr bench at 30 ps moved the figure at tt from 88.73 to 87.87 dBc, more than a tenth of the model row's margin, and at ff_cold from 93.05 to 78.76 dBc, so it keeps 20 ps. The model's operating points all need gmin stepping, even as one DC sweep of the code with a decoder on the trim pins and with nodesets on the bootstrap nodes, so the 500 or so operating points of each corner keep their cost.
+
+The CI run of 61cbf87, with the changes up to KLU and the hold bench's two cycles, took 35 min 8 s and 204.0 CPU-minutes, and the run of f76e6c9, with the rest, 32 min 40 s and 184.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`). That is still over the 152 CPU-minutes and 30 minutes that the macro took before its blocks were drawn. The largest benches are sfdr (43.8 minutes), whose 20 ps step the comparison with the model needs, the model (35.1, of which 16 at tt with its transistor run), the trim bench (31.2, 62.3 s a sample, against the architecture's 60 s) and trackbw (19.1), by doc/cpu_time.py on that run. The per-finger extraction sets the cost of each run, and every figure that we could take time from without moving it is listed above. The remaining ways down change what is measured (fewer samples, coarser steps on the spectra, a search on operating points in place of held outputs), so we left them.
