@@ -20,7 +20,7 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit f76e6c9, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending lists only the whole macro, whose top-level layout is not built yet. The four blocks (the core, the clock generator, the trim DAC and the bias block) are drawn, and every bench simulates their extracted netlists (Magic, capacitance only) under the schematic top cell, which carries the estimated wire loads between them. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit 5b8890e, at the five corners of the specification (the run of f76e6c9 before it, with the same circuits and benches, gave the same tables). It ended SIGNOFF PASS, and signoff/pending lists only the whole macro, whose top-level layout is not built yet. The four blocks (the core, the clock generator, the trim DAC and the bias block) are drawn, and every bench simulates their extracted netlists (Magic, capacitance only) under the schematic top cell, which carries the estimated wire loads between them. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,31 +94,31 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-In the CI run of the results above (`.ci/run` in a clean clone of f76e6c9 with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks and the whole sign-off of the five configurations) took 1958 s, 32 min 38 s, and `.ci/run` took 32 min 40 s of wall time and 184.4 minutes of user CPU time (11,063 s, with 133 s of system time), from `/usr/bin/time -v`. Both are over the aims of 30 minutes and 152 CPU-minutes that held before the blocks were drawn, and under the 200 CPU-minutes at which a 2-core machine would run out of CI's 120 minutes. Drawing the blocks made every macro run larger, since Magic extracts each finger as its own device, and the design notes ("CPU time") give what we took out of the benches and what did not pay. A trim sample took 62.3 s of CPU on average in that run (47.9 to 79.1 s), against the architecture's 60 s.
+In the CI run of the results above (`.ci/run` in a clean clone of 5b8890e with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks and the whole sign-off of the five configurations) took 1738 s, 28 min 58 s, and `.ci/run` took 29 min 0 s of wall time and 163.6 minutes of user CPU time (9,815 s, with 131 s of system time), from `/usr/bin/time -v`. The run of f76e6c9 just before it, with the same benches on the same machine, took 32 min 40 s and 184.4 CPU-minutes, so the load of the machine moves these figures by about a tenth from run to run. Both runs are over the aim of 152 CPU-minutes that held before the blocks were drawn, and under the 200 CPU-minutes at which a 2-core machine would run out of CI's 120 minutes. Drawing the blocks made every macro run larger, since Magic extracts each finger as its own device, and the design notes ("CPU time") give what we took out of the benches and what did not pay. A trim sample took 56.3 s of CPU on average in the later run (46.2 to 70.9 s) and 62.3 s in the earlier one, against the architecture's 60 s.
 
-The CPU time of each bench below is from `python3 doc/cpu_time.py` on that run's build/signoff. It sums each run's time from its start to the last write of its log, which with one single-threaded run to a core is its CPU time, and takes the trim and model benches' own counts. The runs shared 8 cores with up to ten processes at once, so the sum, 191.8 minutes, stands a little above the measured user time.
+The CPU time of each bench below is from `python3 doc/cpu_time.py` on the later run's build/signoff. It sums each run's time from its start to the last write of its log, which with one single-threaded run to a core is its CPU time, and takes the trim and model benches' own counts. The runs shared 8 cores with up to ten processes at once, so the sum, 170.7 minutes, stands a little above the measured user time.
 
 | Configuration | Bench | Runs | CPU (min) |
 |---|---|---|---|
-| musth | sfdr | 5 | 43.8 |
-| musth | model | 5 | 35.1 |
-| musth | trim | 30 | 31.2 |
-| musth | trackbw | 5 | 19.1 |
-| musth | hold | 15 | 17.9 |
-| musth | faults | 6 | 15.2 |
-| musth | stress | 11 | 12.3 |
-| musth | trimrange | 15 | 5.9 |
-| musth | noise | 5 | 5.7 |
-| musth | stability | 5 | 1.7 |
-| musth_core | core | 5 | 0.9 |
+| musth | sfdr | 5 | 35.1 |
+| musth | model | 5 | 35.0 |
+| musth | trim | 30 | 28.1 |
+| musth | hold | 15 | 17.2 |
+| musth | trackbw | 5 | 14.6 |
+| musth | faults | 6 | 13.9 |
+| musth | stress | 11 | 11.4 |
+| musth | trimrange | 15 | 5.4 |
+| musth | noise | 5 | 4.8 |
+| musth | stability | 5 | 1.2 |
 | trimdac | trimdac | 5 | 0.8 |
-| clkgen | clkgen | 5 | 0.7 |
-| bias | bias | 5 | 0.6 |
+| musth_core | core | 5 | 0.8 |
+| bias | bias | 5 | 0.8 |
+| clkgen | clkgen | 5 | 0.8 |
 | musth_core | layout checks | 1 | 0.3 |
 | bias | layout checks | 1 | 0.2 |
 | trimdac | layout checks | 1 | 0.2 |
-| clkgen | layout checks | 1 | 0.2 |
-| all | | 126 | 191.8 |
+| clkgen | layout checks | 1 | 0.1 |
+| all | | 126 | 170.7 |
 
 ## Files
 

@@ -73,7 +73,7 @@ For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run b
 
 Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted netlists (Magic, capacitance only) of all four drawn blocks, the core, the clock generator, the trim DAC and the bias block, under the schematic top cell, which carries the estimated wire loads between them. Their rows are marked "extracted blocks". The rows of signoff/musth_core.toml, clkgen.toml, trimdac.toml and bias.toml simulate one extracted block alone and are marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints.
 
-The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-25 in a clean clone of commit f76e6c9, which ended SIGNOFF PASS on each. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
+The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-25 in a clean clone of commit 5b8890e, which ended SIGNOFF PASS on each. The run of f76e6c9 before it, with the same circuits and benches, gave the same figures. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|

@@ -694,4 +694,4 @@ The model bench also runs three of its simulations at once in place of two, whic
 
 Several trials did not pay. The stress bench keeps the default solver and its 50 ps step, since the start-up row reads the held outputs within 0.05 mV of its 1 mV band at tt and ss_hot. KLU breaks .noise, so the noise bench and the model's noise run keep the default solver too. `.options bypass=1` in the trim deck moved the offsets by 0.3 mV, and `method=gear` and a larger step gave no gain. A trim run of one clock cycle moved a code step by 1.2%, 96 uV at code 40, and a larger truncation tolerance (trtol of 14 or 30) saved little. The sfdr bench at 30 ps moved the figure at tt from 88.73 to 87.87 dBc, more than a tenth of the model row's margin, and at ff_cold from 93.05 to 78.76 dBc, so it keeps 20 ps. The model's operating points all need gmin stepping, even as one DC sweep of the code with a decoder on the trim pins and with nodesets on the bootstrap nodes, so the 500 or so operating points of each corner keep their cost.
 
-The CI run of 61cbf87, with the changes up to KLU and the hold bench's two cycles, took 35 min 8 s and 204.0 CPU-minutes, and the run of f76e6c9, with the rest, 32 min 40 s and 184.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`). That is still over the 152 CPU-minutes and 30 minutes that the macro took before its blocks were drawn. The largest benches are sfdr (43.8 minutes), whose 20 ps step the comparison with the model needs, the model (35.1, of which 16 at tt with its transistor run), the trim bench (31.2, 62.3 s a sample, against the architecture's 60 s) and trackbw (19.1), by doc/cpu_time.py on that run. The per-finger extraction sets the cost of each run, and every figure that we could take time from without moving it is listed above. The remaining ways down change what is measured (fewer samples, coarser steps on the spectra, a search on operating points in place of held outputs), so we left them.
+The CI run of 61cbf87, with the changes up to KLU and the hold bench's two cycles, took 35 min 8 s and 204.0 CPU-minutes, and the run of f76e6c9, with the rest, 32 min 40 s and 184.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`). A rerun of the same benches (5b8890e, which changed only the documents and the datasheet's table generator) took 29 min 0 s and 163.6 CPU-minutes, so the machine's load moves the figures by about a tenth from run to run. Both are still over the 152 CPU-minutes that the macro took before its blocks were drawn, and the first is over 30 minutes. The largest benches are sfdr (43.8 minutes), whose 20 ps step the comparison with the model needs, the model (35.1, of which 16 at tt with its transistor run), the trim bench (31.2, 62.3 s a sample, against the architecture's 60 s) and trackbw (19.1), by doc/cpu_time.py on that run. The per-finger extraction sets the cost of each run, and every figure that we could take time from without moving it is listed above. The remaining ways down change what is measured (fewer samples, coarser steps on the spectra, a search on operating points in place of held outputs), so we left them.
