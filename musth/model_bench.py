@@ -464,8 +464,6 @@ def spectral_figures(rows, c_h, hold_rms, transistor_samples, temperature, level
                f"sfdr_error_db = {abs(sfdr_model - sfdr_transistor):.2f}",
                f"sfdr_1024_dbc = {sfdr_long:.2f}",
                f"sndr_1024_db = {sndr_long:.2f}"]
-    figures += [f"sweep {step:+5g} dBFS  sfdr {sfdr:6.2f} dBc  noiseless {clean:6.2f} dBc  sndr {sndr:6.2f} dB"
-                for step, (sfdr, sndr), (clean, _) in zip(sweep, noisy, quiet)]
     return {
         "parameters": [
             ("r_s1_ohm", r_s1[0], 4), ("r_s1_slope_ohm_per_v", r_s1[1], 4),
@@ -603,6 +601,8 @@ def main(argv=None):
     if spectra:
         for line in spectral["figures"]:
             print(line)
+        for level, sfdr, clean, sndr in spectral["sweep"]:
+            print(f"sweep {level:+5g} dBFS  sfdr {sfdr:6.2f} dBc  noiseless {clean:6.2f} dBc  sndr {sndr:6.2f} dB")
     for seed, delta, (before, code, after) in zip(range(1, MISMATCH_SAMPLES + 1), deltas, checked):
         print(f"sample {seed:2d}  untrimmed {before:+7.3f} mV  code {code:2d}  trimmed worst {after:6.3f} mV")
     print(f"trim_after_worst_mv = {max(after for _, _, after in population):.3f}")
