@@ -42,6 +42,16 @@ def device_stress(waves, mos):
     return sorted(found, key=lambda item: -item[0])
 
 
+def largest_step(time):
+    """The largest interval between saved time points."""
+    if len(time) < 2:
+        raise WaveformError("fewer than two saved time points")
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise WaveformError("saved time points are out of order")
+    return float(steps.max())
+
+
 def startup_cycles(time, outputs, read_times, tolerance):
     """Count of read instants until every later held output stays within tolerance of the last."""
     reads = np.array([[np.interp(t, time, wave) for t in read_times] for wave in outputs])
@@ -59,12 +69,16 @@ def main(argv=None):
     parser.add_argument("--instance", default="xdut", help="top-level instance of the macro")
     parser.add_argument("--core", default="xcore", help="instance of the core inside the macro")
     parser.add_argument("--outputs", default="voutp,voutn")
-    parser.add_argument("--first-read", type=float, required=True, help="first read instant in s")
-    parser.add_argument("--period", type=float, required=True)
-    parser.add_argument("--reads", type=int, required=True, help="read instants before the input changes")
+    parser.add_argument("--first-read", type=float, help="first read instant of the start-up count in s")
+    parser.add_argument("--period", type=float)
+    parser.add_argument("--reads", type=int, help="read instants before the input changes")
+    parser.add_argument("--max-step", type=float, help="largest time step allowed between saved points in s")
     parser.add_argument("--tolerance", type=float, default=1e-3, help="settled band in V")
     parser.add_argument("--list", type=int, default=5, help="devices to list, worst first")
     arguments = parser.parse_args(argv)
+    startup = [arguments.first_read, arguments.period, arguments.reads]
+    if any(value is None for value in startup) and any(value is not None for value in startup):
+        parser.error("--first-read, --period and --reads go together")
 
     try:
         waves = read_raw(arguments.raw)
@@ -75,14 +89,18 @@ def main(argv=None):
         core_devices = sum(1 for label, *_ in mos if label.startswith(core))
         if not core_devices:
             raise NetlistError(f"{arguments.deck}: no MOS devices under {core.rstrip('.')}")
+        step = largest_step(waves["time"])
+        if arguments.max_step is not None and step > arguments.max_step * (1 + 1e-6):
+            raise WaveformError(f"time step of {step * 1e12:.3f} ps, over {arguments.max_step * 1e12:.3f} ps")
         ranked = device_stress(waves, mos)
-        outputs = [node_voltage(waves, node) for node in arguments.outputs.split(",")]
-        read_times = arguments.first_read + arguments.period * np.arange(arguments.reads)
-        if read_times[-1] > waves["time"][-1]:
-            raise WaveformError("the transient ends before the last read instant")
-        cycles = startup_cycles(waves["time"], outputs, read_times, arguments.tolerance)
-        difference = [outputs[0] - outputs[1]] if len(outputs) == 2 else outputs
-        difference_cycles = startup_cycles(waves["time"], difference, read_times, arguments.tolerance)
+        if arguments.reads is not None:
+            outputs = [node_voltage(waves, node) for node in arguments.outputs.split(",")]
+            read_times = arguments.first_read + arguments.period * np.arange(arguments.reads)
+            if read_times[-1] > waves["time"][-1]:
+                raise WaveformError("the transient ends before the last read instant")
+            cycles = startup_cycles(waves["time"], outputs, read_times, arguments.tolerance)
+            difference = [outputs[0] - outputs[1]] if len(outputs) == 2 else outputs
+            difference_cycles = startup_cycles(waves["time"], difference, read_times, arguments.tolerance)
     except (WaveformError, NetlistError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -92,8 +110,10 @@ def main(argv=None):
     for volts, label, quantity, instant in ranked[: arguments.list]:
         print(f"stress {volts:.4f} V {quantity} of {label} at {instant * 1e9:.3f} ns")
     print(f"vmax_v = {ranked[0][0]:.4f}")
-    print(f"startup_cycles = {cycles}")
-    print(f"startup_difference_cycles = {difference_cycles}")
+    print(f"step_max_ps = {step * 1e12:.3f}")
+    if arguments.reads is not None:
+        print(f"startup_cycles = {cycles}")
+        print(f"startup_difference_cycles = {difference_cycles}")
     return 0
 
 

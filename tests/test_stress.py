@@ -122,3 +122,37 @@ def test_truncated_raw_fails(tmp_path):
         read_raw(str(path))
     with pytest.raises(WaveformError):
         read_raw(str(tmp_path / "missing.raw"))
+
+
+def test_largest_step():
+    assert stress.largest_step(np.array([0.0, 1e-12, 3.5e-12, 4e-12])) == pytest.approx(2.5e-12)
+    assert stress.largest_step(np.array([0.0, 3e-12, 4e-12, 5e-12])) == pytest.approx(3e-12)
+    with pytest.raises(WaveformError):
+        stress.largest_step(np.array([0.0]))
+    with pytest.raises(WaveformError):
+        stress.largest_step(np.array([0.0, 2e-12, 1e-12]))
+
+
+def one_device_deck(folder):
+    deck = folder / "one.sp"
+    deck.write_text("One device under a core\n.subckt core a b\nX0 b a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                    ".ends\n.subckt macro a b\nXcore a b core\n.ends\nXdut in out macro\n.end\n")
+    return deck
+
+
+def test_main_fails_on_a_coarse_step(tmp_path, capsys):
+    raw = rc_raw(tmp_path)
+    assert stress.main([str(raw), str(one_device_deck(tmp_path)), "--max-step", "0.5e-12"]) == 1
+    assert "ps, over 0.500 ps" in capsys.readouterr().err
+
+
+def test_main_without_start_up_count(tmp_path, capsys):
+    raw = rc_raw(tmp_path)
+    deck = one_device_deck(tmp_path)
+    assert stress.main([str(raw), str(deck), "--max-step", "1e-12"]) == 0
+    printed = capsys.readouterr().out
+    assert "vmax_v = 1.0000" in printed
+    assert "step_max_ps = 1.000" in printed
+    assert "startup_cycles" not in printed
+    with pytest.raises(SystemExit):
+        stress.main([str(raw), str(deck), "--reads", "4"])
