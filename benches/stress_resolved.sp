@@ -18,6 +18,9 @@ Rinn sourcen vinn 50
 Vclk clocksource 0 PULSE({vdd} 0 1n 100p 100p 12.4n 25n)
 Rclk clocksource clk 50
 
+* KLU, faster on the extracted blocks
+.options klu
+
 .tran 2.5p 38n 13n 2.5p
 
 .control

@@ -41,12 +41,13 @@ XChold_return hold_return vss sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
 * hold side of the latch
 * hold = NOR(clk, track_return), ordered as the track side. Its pfets are smaller than the track
 * side's, since the gap from trk falling to hld rising has more room. The stack node takes the raw
-* clock edge through the top pfet, so it carries 14 fF with its wiring.
+* clock edge through the top pfet, and its overlap lifts the node above vdd as clk rises, so the
+* node carries 19 fF with its wiring.
 XMholdpa hold_stack clk vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMholdpb hold track_return hold_stack vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMholdna hold clk vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMholdnb hold track_return vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+XChold_stack hold_stack vss sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
 
 * trk feedback delay
 * The first load sets the gap from trk falling to hld rising and keeps track_return1 within the
@@ -97,9 +98,14 @@ XMkeeper trk_nand_stack track vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.
 * The output stage drives the two bootstrap inputs and the line, about 160 fF, at a set rate, so
 * that its edges do not kick the bootstrap's small nodes past the rails. The hold gap keeps the
 * slower S1 gate discharge ahead of hld at every corner. The middle stage is sized for the
-* wiring on trk_stage1 and trk_stage2, which replaces the loads they had in the schematic.
+* wiring on trk_stage1.
 XMtrk2p trk_stage2 trk_stage1 vdd vdd sky130_fd_pr__pfet_01v8 W=3.2 L=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMtrk2n trk_stage2 trk_stage1 vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* trk_stage1 rises within about 60 ps, once the NAND's nfet lets go, which is faster than the
+* middle pfet can return the charge that its overlap throws on trk_stage2. The kick is set by
+* charge sharing, so the load on trk_stage2, 17 fF besides its wiring and the output gates,
+* holds it to about 40 mV past either rail, where a slower trk_stage1 did not.
+XCtrk_stage2 trk_stage2 vss sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9
 XMtrk3p trk trk_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

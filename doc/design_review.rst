@@ -211,3 +211,23 @@ Before the clock generator, trim DAC and bias block were drawn, their layout pla
      - minor
      - Both dummy segments are written into the schematic at their drawn length of 21.5 um, with both ends and the body on vss. The divider is 9 and 11 segments of 21.5 um, a tap of 0.550 against 0.5512.
      - ``signoff run signoff/bias.toml``: LVS match (signoff drops shorted dummies in its own compare, so the listing changes nothing there), and vrst 0.436 to 0.464 V over the corners against 0.40 to 0.50 V.
+
+Case found on the drawn macro
+-----------------------------
+
+One case was found after the blocks were drawn, by resolving the stress bench's waveforms in time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run and result
+   * - 1
+     - The 50 ps step missed a 7.5 ps kick. Mtrk2n saw 1.9533 V at ss, -40 C, 1.9 V.
+     - serious
+     - 17 fF on trk_stage2, Chold_stack 2.6 um.
+     - stress_resolved rows at 2.5 ps, 1.9493 V worst.

@@ -140,7 +140,7 @@ set cursor $left
 # hold side of the latch
 device upper Mholdpa pfet_01v8 2.6 0.15 1 hold_stack clk vdd
 device upper Mholdpb pfet_01v8 2.6 0.15 1 hold track_return hold_stack
-load upper Chold_stack 2 hold_stack
+load upper Chold_stack 2.6 hold_stack
 device upper Mholdna nfet_01v8 0.5 0.15 1 hold clk vss
 device upper Mholdnb nfet_01v8 0.5 0.15 1 hold track_return vss
 
@@ -197,6 +197,7 @@ device lower Mtrk3n nfet_01v8 10 0.15 2 trk trk_stage2 vss
 device lower Mtrk3p pfet_01v8 20 0.15 4 trk trk_stage2 vdd
 device lower Mtrk2n nfet_01v8 3.5 0.15 1 trk_stage2 trk_stage1 vss
 device lower Mtrk2p pfet_01v8 3.2 0.15 1 trk_stage2 trk_stage1 vdd
+load lower Ctrk_stage2 2.9 trk_stage2
 
 # trk NAND
 device lower Mtrknanda pfet_01v8 4 0.15 1 trk_stage1 trke_drive vdd

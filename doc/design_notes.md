@@ -277,6 +277,48 @@ Two drawing faults came up on the way. The kit's MIM generator draws nothing und
 
 The block as drawn now gives the gaps and stress figures of the clock generator's section in doc/layout.md. Against the schematic's design, the gaps at ss, -40 C, 1.7 V are 0.742 and 0.841 ns in place of 0.589 and 0.594 ns, and the lead 0.412 ns in place of 0.384 ns, so they stand above the architecture's 0.6 ns and 0.4 ns there. At ff, -40 C, 1.9 V they are 0.236, 0.396 and 0.464 ns. The largest device voltage at 1.9 V is 1.9482 V at ss, -40 C (1.9467 V before), and start-up takes 4 cycles at every corner at 1.9 V and at 1.7 V, typical, against at most 4. It took 3 and 2 cycles there with the schematic, and the first drawing with the schematic's sizes already took 4 at ss, -40 C, 1.9 V.
 
+### Device voltage resolved in time
+
+The stress bench runs at ngspice's default largest step of 50 ps, and a kick that lasts a few picoseconds falls between its points. The stress_resolved bench (benches/stress_resolved.sp) judges one steady clock cycle at a step of at most 2.5 ps, which its post-script checks on the saved points, at the five corners and at both supply crossings of each. It starts in track from an operating point with the supply steady, lets the first hold phase pump the bootstraps up, and judges the cycle that starts with the rising clock edge at 13.5 ns. A trial run of three whole cycles from hold at ss, -40 C, 1.9 V gave the same largest voltage in every cycle to 0.1 mV. Only the trim DAC's own devices differed in the first cycle, which starts from the operating point in hold (1.9248 V against 1.9053 V). The judged cycle of the bench gave 1.9534 V against 1.9533 V for the second cycle of that run.
+
+On the circuit as it stood, the bench gave 1.9533 V at ss, -40 C, 1.9 V, where the stress bench reads 1.9481 V, and 1.9537 V at a 1.25 ps step. Four nodes of the clock generator went more than 50 mV past a rail there.
+
+| Node | Excess | Devices over 1.95 V |
+|---|---|---|
+| trk_stage2, as trk_stage1 rises | 53 mV above vdd | Mtrk2n drain to source and the trk output stage's gates to trk, 1.9533 and 1.9524 V |
+| trk_stage2, as trk_stage1 falls | 50 mV below vss | Mtrk2p drain to source, 1.9500 V |
+| hold_stack, as clk rises | 56 mV above vdd | Mholdpb gate to source, 1.9517 V, with its gate track_return 4 mV above vss |
+
+trk_stage1 rises from 0 to 1.2 V in about 60 ps. The NAND's pfet is fully on long before trke_drive falls below the threshold of the NAND's nfet, so the node takes off at full strength once the nfet lets go. The overlap of Mtrk2n and Mtrk2p throws charge on trk_stage2 in that time, and the weakening pfet returns it over more than 100 ps. The excess is therefore set by charge sharing against the node's own capacitance, and a slower trk_stage1 lowers it only a little. hold_stack takes the raw clock edge through Mholdpa's overlap in the same way.
+
+Each attempt was a copy of the project with the change made in circuits/clkgen.spice and layout/clkgen.tcl, run as `make layout && signoff sim signoff/musth.toml stress_resolved --corner ss_cold --at vdd=1.9`. The lead and gaps were read in the macro, with all four blocks extracted, by a trial deck that is not committed and takes the clkgen block bench's measures and its S1 gate margin.
+
+| Attempt | Result at ss, -40 C, 1.9 V | Cause |
+|---|---|---|
+| 1. a MIM load on trk_stage1, 2 um (8 fF) and 1.5 um | trk_stage2 49 mV above vdd and 38 mV below vss with 2 um, 50 and 41 mV with 1.5 um. 1.9517 V on Mholdpb with both, and 1.9501 V on Mtrk2n with 1.5 um | trk_stage1 rose at 15 V/ns in place of 22 V/ns, but the pfet returns the charge in neither time. hold_stack was not touched. |
+| 2. the trk NAND narrowed, pfet 2.5 um (was 4) and both nfets 2 um (was 3) | trk_stage2 50 and 43 mV past the rails, trke_drive 51 mV above vdd, 1.9517 V on Mholdpb and 1.9506 V on the trke driver | the narrower NAND gates leave trke_drive lighter, so track's rising edge kicks it further |
+| 3. a MIM load on trk_stage2 of 2.4, 2.9 and 3.4 um, with Chold_stack at 2.6, 2.4 and 2.8 um (was 2 um) | met in all three, 1.9493 V on Mclockn, as before the change. trk_stage2 41 and 42 mV, 37 and 39 mV, 34 and 36 mV past the rails, hold_stack 48, 51 and 46 mV above vdd. The trke lead at ss, -40 C, 1.7 V in the macro 0.508, 0.530 and 0.555 ns, against 0.446 ns | the load divides the overlap charge on both edges of trk_stage2, and slows trk's falling edge, which lengthens the lead |
+
+We kept Ctrk_stage2 at 2.9 um (17 fF), whose 37 mV leaves room at every corner, and Chold_stack at 2.6 um. The stress_resolved bench then gives the figures below, from `signoff sim signoff/musth.toml stress_resolved stress --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.7,1.9 -j 8` and the same at `--corner tt` for 1.8 V. At ss, -40 C, 1.9 V a run at a 1.25 ps step gave 1.9493 V again, so the figure has settled.
+
+| Corner | vdd (V) | Before (V) | After (V) | Stress bench after (V) |
+|---|---|---|---|---|
+| tt, 27 C | 1.7 | 1.7491 | 1.7472 | 1.7422 |
+| tt, 27 C | 1.8 | not run | 1.8467 | 1.8426 |
+| tt, 27 C | 1.9 | 1.9486 | 1.9462 | 1.9413 |
+| ss, -40 C | 1.7 | 1.7543 | 1.7530 | 1.7500 |
+| ss, -40 C | 1.9 | 1.9533 | 1.9493 | 1.9472 |
+| ss, 85 C | 1.7 | 1.7483 | 1.7463 | 1.7422 |
+| ss, 85 C | 1.9 | 1.9488 | 1.9458 | 1.9419 |
+| ff, -40 C | 1.7 | 1.7494 | 1.7483 | 1.7449 |
+| ff, -40 C | 1.9 | 1.9479 | 1.9466 | 1.9442 |
+| ff, 85 C | 1.7 | 1.7431 | 1.7429 | 1.7382 |
+| ff, 85 C | 1.9 | 1.9419 | 1.9419 | 1.9395 |
+
+At ss, -40 C, 1.9 V the figure is now set by clock3 as clk rises, by hold_return1 as hld rises and by trke_drive as track rises, each about 49 mV above vdd, nodes that this change did not touch. The margin there is 0.7 mV.
+
+The clock generator alone (`signoff run signoff/clkgen.toml`) gives a smallest gap of 0.266 ns at ff, -40 C, against 0.236 ns before, and the trke lead at ss, -40 C, 1.7 V grew from 0.412 to 0.490 ns. In the macro the S1 gate is low 0.162 ns before hld rises at ff, 85 C, 1.9 V, against 0.163 ns before, and 0.174 ns at ff, -40 C, against 0.176 ns. The sampling instant did not move, since trke's path is unchanged. Start-up on the stress bench is 4 cycles at each of the five corners, as before, and 5 cycles at tt, 1.7 V, ss, 85 C, 1.9 V and ff, 85 C, 1.7 V, where the circuit before the change gave 5 cycles too. At tt the fourth read lies 0.990 mV from the settled output, against the 1 mV band.
+
 ## Bias
 
 The bias block mirrors iref through a cascode to vbn and vbnc for the trim DAC and builds vbp from a 20 uA pfet diode at the followers' current density. vrst comes from a flipped voltage follower with 5 pF of decoupling, whose gate is set by a one-stage servo that compares a zero-temperature-coefficient reference tap with a small replica of the output follower.

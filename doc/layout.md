@@ -5,7 +5,7 @@ The core, the clock generator, the trim DAC and the bias block are each drawn by
 | Block | Script | Width by height (um) | Area (um2) | Configuration |
 |---|---|---|---|---|
 | core | layout/musth_core.tcl | 391.3 by 83.0 | 32,477 | signoff/musth_core.toml |
-| clock generator | layout/clkgen.tcl | 92.95 by 49.6 | 4,610 | signoff/clkgen.toml |
+| clock generator | layout/clkgen.tcl | 92.95 by 50.7 | 4,713 | signoff/clkgen.toml |
 | trim DAC | layout/trimdac.tcl | 244.2 by 27.9 | 6,811 | signoff/trimdac.toml |
 | bias block | layout/bias.tcl | 254.2 by 70.0 | 17,793 | signoff/bias.toml |
 
@@ -102,7 +102,7 @@ The planted fault `tests/faults/boot_well_on_vdd.patch` ties the n-well of one b
 
 ## Clock generator
 
-The clock generator is drawn by `layout/clkgen.tcl` in the core's style, from the kit's generated devices placed at fixed coordinates and wired by the script. `make clkgen` writes build/clkgen/clkgen.mag, its device cells and build/clkgen/clkgen.gds. The block is 92.95 um by 49.6 um (4,610 um2), with the upper band's edge on the channel at y = 0.
+The clock generator is drawn by `layout/clkgen.tcl` in the core's style, from the kit's generated devices placed at fixed coordinates and wired by the script. `make clkgen` writes build/clkgen/clkgen.mag, its device cells and build/clkgen/clkgen.gds. The block is 92.95 um by 50.7 um (4,713 um2), with the upper band's edge on the channel at y = 0.
 
 ![Clock generator layout](layout_clkgen.png)
 
@@ -124,9 +124,9 @@ The devices stand in two bands that face each other across one channel of metal2
 | Rows outside the bands | y (um) |
 |---|---|
 | upper vdd rail, upper vss rail | 11.0, 12.2 |
-| upper MIM row (Chold_stack, Chld_drive, Chold_return1, Chold_return, Cclock, Ctrack_stack, Ctrke_drive) | 14.0 to 16.4 |
+| upper MIM row (Chold_stack, Chld_drive, Chold_return1, Chold_return, Cclock, Ctrack_stack, Ctrke_drive) | 14.0 to 16.8 |
 | lower vdd rail, lower vss rail | -27.8, -29.0 |
-| lower MIM row (Ctrack_return, Ctrack_return1) | -30.8 to -33.2 |
+| lower MIM row (Ctrack_return, Ctrack_return1, Ctrk_stage2) | -30.8 to -33.9 |
 
 Each MOS takes its source stripes out on the left, its drain stripes on the right, its gate from the contact strip on the channel side and its guard ring from the outer side, each on a metal3 stub. A supply stub goes out to its band's rail and a signal stub goes into the channel to its net's lane. Each MIM load hangs by a straight metal4 line on the stub of its net's last terminal, and its bottom plate joins the vss rail along its whole width. The poly resistor stands upright in the lower band, with trke straight into the channel and trke_delayed led out on metal1 over its guard ring. The supply columns at both ends join the rails of the two bands and every shield.
 
@@ -178,15 +178,15 @@ The figures are wiring capacitances from `signoff extract signoff/clkgen.toml cl
 |---|---|---|---|
 | trke_drive | worst device of the schematic's stress runs, drives trke2 and the NAND across the block | 20.1 | 11.9 |
 | track | latch output with no load of its own, sets the track gap | 14.7 | 8.5 |
-| trk_stage2 | gate of the trk output stage, kicked by trk_stage1 | 12.4 | 6.5 |
+| trk_stage2 | gate of the trk output stage, kicked by trk_stage1 | 15.5 | 9.0 |
 | track_return, track_return1 | trk feedback delay, set the hold gap | 12.1, 7.1 | 8.9, 4.5 |
 | trke_late | NAND input, lifted above vdd by the slow trke_delayed ramp | 11.5 | 6.4 |
 | clock3 | clock input, kicked by clk | 9.2 | 5.6 |
 | hold_return, hold_return1 | hld feedback delay, set the track gap | 9.8, 6.4 | 6.0, 3.9 |
 | hld_drive | sets the rate of hld | 9.8 | 5.2 |
-| trk_stage1 | NAND output | 9.2 | 3.5 |
+| trk_stage1 | NAND output | 9.3 | 3.5 |
 | hold | latch output with no load of its own, sets the hold gap | 6.4 | 3.5 |
-| trk_nand_stack, track_stack, hold_stack | stack nodes that rest at a rail between edges | 5.4, 5.2, 4.6 | 3.0, 1.9, 2.4 |
+| trk_nand_stack, track_stack, hold_stack | stack nodes that rest at a rail between edges | 5.4, 5.2, 5.0 | 3.0, 1.9, 2.8 |
 | trke_delayed | RC node of the trke delay | 4.2 | 2.3 |
 
 ### Ports and labels
@@ -204,34 +204,34 @@ Every port of clkgen is labelled in the top cell on a patch of metal2 painted th
 
 | Check | Command | Result |
 |---|---|---|
-| DRC (KLayout deck and Magic's full rules), LVS (48 devices, 6 ports), extraction, clkgen_function at five corners | `make clkgen && signoff run signoff/clkgen.toml` | SIGNOFF PASS, clkgen.area_um2 = 4610.3, wiring 274.9 fF |
-| smallest non-overlap gap | benches/clkgen.sp in that run | 0.236 ns at ff, -40 C, against at least 0.1 ns |
-| largest device voltage with the drawn block in the macro | `signoff sim` of the stress bench on a trial copy of signoff/musth.toml with the block's layout | 1.9482 V at ss, -40 C, 1.9 V, against at most 1.95 V, table below |
+| DRC (KLayout deck and Magic's full rules), LVS (49 devices, 6 ports), extraction, clkgen_function at five corners | `make clkgen && signoff run signoff/clkgen.toml` | SIGNOFF PASS, clkgen.area_um2 = 4712.6, wiring 278.4 fF |
+| smallest non-overlap gap | benches/clkgen.sp in that run | 0.266 ns at ff, -40 C, against at least 0.1 ns |
+| largest device voltage with the drawn block in the macro, one steady cycle at a 2.5 ps step | `signoff sim signoff/musth.toml stress_resolved --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at vdd=1.7,1.9` | 1.9493 V at ss, -40 C, 1.9 V, against at most 1.95 V, table below |
 | wiring capacitance | `signoff extract signoff/clkgen.toml clkgen` | table above |
 
 The block bench gives these gaps (ns) on the extracted block.
 
 | Corner | trke falling to trk falling | trk falling to hld rising | hld falling to trk rising |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 0.310 | 0.516 | 0.608 |
-| ss, -40 C, 1.7 V | 0.412 | 0.742 | 0.841 |
-| ss, 85 C, 1.7 V | 0.396 | 0.698 | 0.811 |
-| ff, -40 C, 1.9 V | 0.236 | 0.396 | 0.464 |
-| ff, 85 C, 1.9 V | 0.251 | 0.398 | 0.475 |
+| tt, 27 C, 1.8 V | 0.355 | 0.516 | 0.627 |
+| ss, -40 C, 1.7 V | 0.490 | 0.744 | 0.869 |
+| ss, 85 C, 1.7 V | 0.463 | 0.699 | 0.841 |
+| ff, -40 C, 1.9 V | 0.266 | 0.396 | 0.477 |
+| ff, 85 C, 1.9 V | 0.282 | 0.398 | 0.489 |
 
-The stress bench with the drawn block gives these figures.
+The stress_resolved bench with the drawn block gives these figures at 1.9 V, where the margin is least.
 
-| Corner | vdd (V) | vmax (V) | Worst device | Start-up (cycles) |
-|---|---|---|---|---|
-| ss, -40 C | 1.9 | 1.9482 | vds of Mtrk2n (trk_stage2 above vdd) | 4 |
-| ff, -40 C | 1.9 | 1.9456 | vds of Mtrackreturn1n (track_return1 above vdd) | 4 |
-| ss, 85 C | 1.9 | 1.9433 | vgs of Mholdpb | 4 |
-| ff, 85 C | 1.9 | 1.9404 | a core device | 4 |
-| tt, 27 C | 1.7 | 1.7437 | vgs of Mholdpb | 4 |
-| tt, 27 C | 1.8 | 1.8438 | vgs of Mholdpb | 3 |
-| tt, 27 C | 1.9 | 1.9433 | vgs of Mholdpb | 4 |
+| Corner | vmax (V) |
+|---|---|
+| ss, -40 C | 1.9493 |
+| ff, -40 C | 1.9466 |
+| tt, 27 C | 1.9462 |
+| ss, 85 C | 1.9458 |
+| ff, 85 C | 1.9419 |
 
-The drawn block's wiring lengthens both gaps. At ss they are 0.74 and 0.84 ns, and the lead 0.41 ns, against the architecture's 0.2 to 0.6 ns and 0.15 to 0.4 ns. The MIM loads that would have to go to shorten them keep the feedback nodes within the stress row, so the design notes give the steps that were tried.
+At each of them the worst device is Mclockn, from drain to source, as clk's rising edge lifts clock3 above vdd.
+
+The drawn block's wiring lengthens both gaps. At ss they are 0.74 and 0.87 ns, and the lead 0.49 ns, against the architecture's 0.2 to 0.6 ns and 0.15 to 0.4 ns. The MIM loads that would have to go to shorten them keep the nodes within the device-voltage limit. The load on trk_stage2 also slows trk's falling edge, which lengthens the lead, and the design notes give the steps that were tried.
 
 ## Trim DAC
 
