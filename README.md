@@ -16,36 +16,39 @@ MUSTH is a differential bootstrapped track-and-hold hard macro on SKY130 for the
  trim5..trim0 --> trimdac   (steers 113.4 uA between voutp and voutn)
 ```
 
-In track (clk high) S1 drives the left plate of each hold capacitor with the input and S2 holds the right plate at vrst. At the falling clock edge S2 opens first, which fixes the charge on the right plates. S1 opens about 0.3 ns later, and S3 then shorts the left plates, so each right plate moves to vrst minus the held input. The held voltage is inverted, so the p-side follower drives voutn and the macro's gain is positive. The trim DAC sinks part of each follower's current, and a higher code lowers voutp minus voutn.
+In track (clk high) S1 drives the left plate of each hold capacitor with the input and S2 holds the right plate at vrst. At the falling clock edge S2 opens first, which fixes the charge on the right plates. S1 opens about 0.35 ns later, and S3 then shorts the left plates, so each right plate moves to vrst minus the held input. The held voltage is inverted, so the p-side follower drives voutn and the macro's gain is positive. The trim DAC sinks part of each follower's current, and a higher code lowers voutp minus voutn.
 
 ## Results
 
-The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit 5b8890e, at the five corners of the specification (the run of f76e6c9 before it, with the same circuits and benches, gave the same tables). It ended SIGNOFF PASS, and signoff/pending lists only the whole macro, whose top-level layout is not built yet. The four blocks (the core, the clock generator, the trim DAC and the bias block) are drawn, and every bench simulates their extracted netlists (Magic, capacitance only) under the schematic top cell, which carries the estimated wire loads between them. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
+The table is the spec table (`build/signoff/musth/spec/table.md`) of the whole sign-off run that `.ci/run` made on 2026-12-25 in a clean clone of commit b2e7f91, at the five corners of the specification. It ended SIGNOFF PASS, and signoff/pending lists the whole macro, whose top-level layout is not built yet, and the two-channel macro musth2, whose locked limits are in signoff/ but which is not built yet. The four blocks (the core, the clock generator, the trim DAC and the bias block) are drawn, and every bench simulates their extracted netlists (Magic, capacitance only) under the schematic top cell, which carries the estimated wire loads between them. The two model rows and the 1024-sample row come from the model bench, whose error and noise model takes its parameters from block runs on the same netlists. [doc/datasheet.md](doc/datasheet.md) gives every row with its source and run, the pins, operating conditions, timing and the main curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89885 | V/V | tt | 0.89885 | 0.89885 | met |
-| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.90953 | V/V | ss_cold | 0.88707 | 0.90953 | met |
+| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.90952 | V/V | ss_cold | 0.88707 | 0.90952 | met |
 | Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | 4 | 4 | met |
 | Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 12.83 | % | ff_cold | 6.79 | 12.83 | met |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.75 | dBc | ss_cold | 75.75 | 93.05 | met |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 525.4 | MHz | ss_hot | 525.4 | 1154.5 | met |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.722 | mV | tt sample 2 | 0.204 | 0.722 | met |
-| Trim range each way from mid code, differential output | at least 20 | 24.462 | mV | ss_cold | 24.462 | 32.516 | met |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.49 | dBc | ss_cold | 75.49 | 94.16 | met |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 525.3 | MHz | ss_hot | 525.3 | 1146.5 | met |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.749 | mV | tt sample 2 | 0.081 | 0.749 | met |
+| Trim range each way from mid code, differential output | at least 20 | 24.467 | mV | ss_cold | 24.467 | 32.523 | met |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 169.9 | uV | ff_cold temp=85 | 150.7 | 169.9 | met |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9455 | V | ff_cold | 1.7431 | 1.9455 | met |
-| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9555 | mW | tt | 1.9555 | 1.9555 | met |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.44 | dB | tt | 0.44 | 0.44 | met |
-| SFDR stretch | at least 66 | 75.75 | dBc | ss_cold | 75.75 | 93.05 | met (stretch) |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9442 | V | ff_cold | 1.7422 | 1.9442 | met |
+| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9587 | mW | tt | 1.9587 | 1.9587 | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.36 | dB | tt | 0.36 | 0.36 | met |
+| SFDR stretch | at least 66 | 75.49 | dBc | ss_cold | 75.49 | 94.16 | met (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | 100 | 100 | met (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.54 | mV | ss_cold | 133.54 | 678.78 | met |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33402 | V | ff_cold | 0.33402 | 0.34829 | met |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 113.15 | mV | ss_cold sample 9 | 113.15 | 156.36 | met |
-| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.3221 | V | ss_cold sample 5 | 0.3221 | 0.35182 | met |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.736 | mV | ss_cold sample 2 | 0.188 | 0.736 | met |
-| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9481 | V | ss_cold vdd=1.9 | 1.9431 | 1.9481 | met |
-| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7451 | V | ff_cold vdd=1.7 | 1.7395 | 1.7451 | met |
-| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.372 | mV | ss_cold sample 7 | 23.372 | 25.198 | met |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.35 | mV | ss_cold | 133.35 | 678.5 | met |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33428 | V | ff_cold | 0.33428 | 0.34862 | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 118 | mV | ss_cold sample 7 | 118 | 162.92 | met |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32197 | V | ss_cold sample 10 | 0.32197 | 0.35014 | met |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.761 | mV | ss_cold sample 2 | 0.081 | 0.761 | met |
+| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9472 | V | ss_cold vdd=1.9 | 1.9413 | 1.9472 | met |
+| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7449 | V | ff_cold vdd=1.7 | 1.7382 | 1.7449 | met |
+| Largest device voltage as in the stress row, over one steady clock cycle at a time step of 2.5 ps | at most 1.95 | 1.9466 | V | ff_cold | 1.7463 | 1.9466 | met |
+| Largest device voltage as in stress_resolved, at 1.9 V on the typical and slow corners | at most 1.95 | 1.9493 | V | ss_cold vdd=1.9 | 1.9458 | 1.9493 | met |
+| Largest device voltage as in stress_resolved, at 1.7 V on the typical and fast corners | at most 1.95 | 1.7483 | V | ff_cold vdd=1.7 | 1.7429 | 1.7483 | met |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.655 | mV | ss_cold sample 5 | 23.655 | 25.762 | met |
 | Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.47 | dBc | tt | 82.47 | 82.47 | met |
 
 Each drawn block also passes its own configuration in the same run, which ends SIGNOFF PASS for each: no DRC error, an LVS match, its row met on the extracted block alone at the five corners, and its planted fault caught where it has one. doc/layout.md describes the blocks.
@@ -53,7 +56,7 @@ Each drawn block also passes its own configuration in the same run, which ends S
 | Block | Configuration | Row | Figure over the five corners | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
 | core | signoff/musth_core.toml | held gain, 0.75 to 1 | 0.887 to 0.910 | 391.3 by 83.0 | 32,477 |
-| clock generator | signoff/clkgen.toml | smallest non-overlap gap, at least 0.1 ns | 0.236 ns at ff_cold | 92.95 by 49.6 | 4,610 |
+| clock generator | signoff/clkgen.toml | smallest non-overlap gap, at least 0.1 ns | 0.266 ns at ff_cold | 92.95 by 50.7 | 4,713 |
 | trim DAC | signoff/trimdac.toml | largest DNL, at most 0.5 LSB | 0.0005 LSB at ss_hot | 244.2 by 27.9 | 6,811 |
 | bias block | signoff/bias.toml | vrst, 0.40 to 0.50 V | 0.436 V at ff_cold, 0.464 V at ss_hot | 254.2 by 70.0 | 17,793 |
 
@@ -94,38 +97,39 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-In the CI run of the results above (`.ci/run` in a clean clone of 5b8890e with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks and the whole sign-off of the five configurations) took 1738 s, 28 min 58 s, and `.ci/run` took 29 min 0 s of wall time and 163.6 minutes of user CPU time (9,815 s, with 131 s of system time), from `/usr/bin/time -v`. The run of f76e6c9 just before it, with the same benches on the same machine, took 32 min 40 s and 184.4 CPU-minutes, so the load of the machine moves these figures by about a tenth from run to run. Both runs are over the aim of 152 CPU-minutes that held before the blocks were drawn, and under the 200 CPU-minutes at which a 2-core machine would run out of CI's 120 minutes. Drawing the blocks made every macro run larger, since Magic extracts each finger as its own device, and the design notes ("CPU time") give what we took out of the benches and what did not pay. A trim sample took 56.3 s of CPU on average in the later run (46.2 to 70.9 s) and 62.3 s in the earlier one, against the architecture's 60 s.
+In the CI run of the results above (`.ci/run` in a clean clone of b2e7f91 with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks and the whole sign-off of the five configurations) took 4102 s, and `.ci/run` took 1 h 8 min 25 s of wall time and 426.9 minutes of user CPU time (25,615 s, with 191 s of system time), from `/usr/bin/time -v`. That is 2.6 times the 163.6 CPU-minutes of the run of 5b8890e, which ran on another machine. On this machine (an 8-core Xeon at 2.0 GHz) the stress bench at tt took 148 s of CPU a run both with the clock generator of 7951231 and with that of b2e7f91, so the rise is the machine's. The stress_resolved bench adds 27.8 CPU-minutes, 6% of the run. At this machine's speed a 2-core machine would need over 210 minutes, well over CI's 120, and so would the benches without stress_resolved. The design notes ("CPU time") give what we took out of the benches before and what did not pay. A trim sample took 146 s of CPU on average, against the architecture's 60 s.
 
-The CPU time of each bench below is from `python3 doc/cpu_time.py` on the later run's build/signoff. It sums each run's time from its start to the last write of its log, which with one single-threaded run to a core is its CPU time, and takes the trim and model benches' own counts. The runs shared 8 cores with up to ten processes at once, so the sum, 170.7 minutes, stands a little above the measured user time.
+The CPU time of each bench below is from `python3 doc/cpu_time.py` on the run's build/signoff. It sums each run's time from its start to the last write of its log, which with one single-threaded run to a core is its CPU time, and takes the trim and model benches' own counts. The runs shared 8 cores with up to ten processes at once, so the sum, 442.8 minutes, stands a little above the measured user time.
 
 | Configuration | Bench | Runs | CPU (min) |
 |---|---|---|---|
-| musth | sfdr | 5 | 35.1 |
-| musth | model | 5 | 35.0 |
-| musth | trim | 30 | 28.1 |
-| musth | hold | 15 | 17.2 |
-| musth | trackbw | 5 | 14.6 |
-| musth | faults | 6 | 13.9 |
-| musth | stress | 11 | 11.4 |
-| musth | trimrange | 15 | 5.4 |
-| musth | noise | 5 | 4.8 |
-| musth | stability | 5 | 1.2 |
-| trimdac | trimdac | 5 | 0.8 |
-| musth_core | core | 5 | 0.8 |
-| bias | bias | 5 | 0.8 |
-| clkgen | clkgen | 5 | 0.8 |
-| musth_core | layout checks | 1 | 0.3 |
-| bias | layout checks | 1 | 0.2 |
-| trimdac | layout checks | 1 | 0.2 |
-| clkgen | layout checks | 1 | 0.1 |
-| all | | 126 | 170.7 |
+| musth | sfdr | 5 | 93.1 |
+| musth | model | 5 | 76.0 |
+| musth | trim | 30 | 73.0 |
+| musth | hold | 15 | 38.2 |
+| musth | trackbw | 5 | 37.9 |
+| musth | stress | 11 | 31.8 |
+| musth | faults | 6 | 28.4 |
+| musth | stress_resolved | 11 | 27.8 |
+| musth | noise | 5 | 13.3 |
+| musth | trimrange | 15 | 12.2 |
+| musth | stability | 5 | 3.6 |
+| musth_core | core | 5 | 1.9 |
+| trimdac | trimdac | 5 | 1.5 |
+| bias | bias | 5 | 1.3 |
+| clkgen | clkgen | 5 | 1.3 |
+| musth_core | layout checks | 1 | 0.5 |
+| bias | layout checks | 1 | 0.3 |
+| trimdac | layout checks | 1 | 0.3 |
+| clkgen | layout checks | 1 | 0.3 |
+| all | | 137 | 442.8 |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit per block: bootswitch, follower, musth_core, clkgen, trimdac, bias, and the top cell musth |
-| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, noise, trimrange, stability, and core, clkgen, trimdac and bias for the drawn blocks alone), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
+| benches/ | the sign-off benches (hold, sfdr, trackbw, stress, stress_resolved, noise, trimrange, stability, and core, clkgen, trimdac and bias for the drawn blocks alone), the macro with its reference, trim pins and ADC loads that they share (macro.spice), and block benches in benches/blocks |
 | layout/ | the Magic scripts that draw the core, the clock generator, the trim DAC and the bias block from the kit's device generators, and draw.tcl, their shared drawing procedures |
 | musth/ | measurements: spectrum, bandwidth, device stress and start-up, noise summary, loop overshoot, DAC nonlinearity, trim search and the trim bench, and the error and noise model with its bench |
 | signoff/ | musth.toml for the macro, musth_core.toml, clkgen.toml, trimdac.toml and bias.toml for the drawn blocks, the locked limits and the pending list |

@@ -16,7 +16,7 @@ MUSTH is a differential bootstrapped track-and-hold hard macro on SKY130 for the
  trim5..trim0 --> trimdac   (steers 113.4 uA between voutp and voutn)
 ```
 
-In track (clk high) S1 drives the left plate of each hold capacitor with the input, and S2 holds the right plate at the reset level vrst. At the falling clock edge S2 opens first and fixes the charge on the right plates. S1 opens about 0.3 ns later, and S3 then shorts the two left plates, so each right plate moves to vrst minus the held input. The held voltage is inverted, so the p-side follower drives voutn and the gain from input to output is positive, about 0.9. The trim DAC sinks part of each follower's current, and a higher code lowers voutp minus voutn.
+In track (clk high) S1 drives the left plate of each hold capacitor with the input, and S2 holds the right plate at the reset level vrst. At the falling clock edge S2 opens first and fixes the charge on the right plates. S1 opens about 0.35 ns later, and S3 then shorts the two left plates, so each right plate moves to vrst minus the held input. The held voltage is inverted, so the p-side follower drives voutn and the gain from input to output is positive, about 0.9. The trim DAC sinks part of each follower's current, and a higher code lowers voutp minus voutn.
 
 ## Pins
 
@@ -52,12 +52,12 @@ The clock sets the phase directly. While clk is high the macro tracks, and the f
 | Event | Time | Source |
 |---|---|---|
 | trke falls, S2 opens (sampling instant) | 0.62 to 1.11 ns after clk falls, 0.81 ns at typical | clkgen bench of the run below, `clkgen/spec/clkgen` |
-| trk falls, S1 opens | 0.24 to 0.41 ns after trke, 0.31 ns at typical | the same runs |
+| trk falls, S1 opens | 0.27 to 0.49 ns after trke, 0.35 ns at typical | the same runs |
 | hld rises, S3 closes | 0.40 to 0.74 ns after trk, 0.52 ns at typical | the same runs |
 | output valid | 11.5 ns after clk falls | every bench |
-| clk rises, hld falls, then trk and trke rise | hld 0.29 to 0.57 ns after clk rises, trk 0.46 to 0.84 ns after hld | the same runs |
+| clk rises, hld falls, then trk and trke rise | hld 0.31 to 0.60 ns after clk rises, trk 0.48 to 0.87 ns after hld | the same runs |
 
-The drawn clock generator is slower than the plan of the architecture, whose gaps were 0.2 to 0.6 ns. Its wiring adds 4 to 20 fF to every node, and the MIM loads that keep its nodes within the device-voltage limit could not shrink to make up for it (design notes, clock generator). At ss the gaps are 0.70 to 0.84 ns, and hld rises 2.3 ns after clk falls, which leaves the followers 9.2 ns of the hold phase to settle.
+The drawn clock generator is slower than the plan of the architecture, whose gaps were 0.2 to 0.6 ns. Its wiring adds 4 to 20 fF to every node, and the MIM loads that keep its nodes within the device-voltage limit could not shrink to make up for it (design notes, clock generator). At ss the gaps are 0.70 to 0.87 ns, and hld rises 2.3 ns after clk falls, which leaves the followers 9.2 ns of the hold phase to settle.
 
 Output valid is 11.5 ns after the falling clock edge. That is the instant at which every bench reads the held output (the end of the hold phase, 1 ns before the rising edge), and the figures below hold there. We check the output at no earlier time, so the ADC should take its sample at 11.5 ns, before the next rising edge starts the track phase.
 
@@ -73,7 +73,7 @@ For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run b
 
 Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted netlists (Magic, capacitance only) of all four drawn blocks, the core, the clock generator, the trim DAC and the bias block, under the schematic top cell, which carries the estimated wire loads between them. Their rows are marked "extracted blocks". The rows of signoff/musth_core.toml, clkgen.toml, trimdac.toml and bias.toml simulate one extracted block alone and are marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints.
 
-The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-25 in a clean clone of commit 5b8890e, which ended SIGNOFF PASS on each. The run of f76e6c9 before it, with the same circuits and benches, gave the same figures. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
+The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-25 in a clean clone of commit b2e7f91, which ended SIGNOFF PASS on each. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -90,34 +90,39 @@ A row with `temp=85` or `vdd=1.9` in its corner sets that value over the corner'
 | Row | Limit | Worst | Unit | Corner | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
 | Held gain, +-0.4 V differential DC inputs, typical | at least 0.75, at most 1 | 0.89885 | V/V | tt | extracted blocks | `musth/spec/hold/tt` | met |
-| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.90953 | V/V | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
+| Held gain, +-0.4 V differential DC inputs | at least 0.75, at most 1 | 0.90952 | V/V | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
 | Clock cycles from supply ramp to a held output within 1 mV of settled | at most 4 | 4 | cycles | tt | extracted blocks | `musth/spec/stress/tt` | met |
 | Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 12.83 | % | ff_cold | extracted blocks | `musth/spec/stability/ff_cold` | met |
-| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.75 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met |
-| Track bandwidth from a 50 ohm source per side | at least 400 | 525.4 | MHz | ss_hot | extracted blocks | `musth/spec/trackbw/ss_hot` | met |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.722 | mV | tt sample 2 | extracted blocks | `musth/spec/trim/tt_sample_2` | met |
-| Trim range each way from mid code, differential output | at least 20 | 24.462 | mV | ss_cold | extracted blocks | `musth/spec/trimrange/ss_cold` | met |
+| SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.49 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met |
+| Track bandwidth from a 50 ohm source per side | at least 400 | 525.3 | MHz | ss_hot | extracted blocks | `musth/spec/trackbw/ss_hot` | met |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.749 | mV | tt sample 2 | extracted blocks | `musth/spec/trim/tt_sample_2` | met |
+| Trim range each way from mid code, differential output | at least 20 | 24.467 | mV | ss_cold | extracted blocks | `musth/spec/trimrange/ss_cold` | met |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 169.9 | uV | ff_cold temp=85 | extracted blocks | `musth/spec/noise/ff_cold_temp_85` | met |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9455 | V | ff_cold | extracted blocks | `musth/spec/stress/ff_cold` | met |
-| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9555 | mW | tt | extracted blocks | `musth/spec/sfdr/tt` | met |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.44 | dB | tt | model | `musth/spec/model/tt` | met |
-| SFDR stretch | at least 66 | 75.75 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met (stretch) |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9442 | V | ff_cold | extracted blocks | `musth/spec/stress/ff_cold` | met |
+| Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9587 | mW | tt | extracted blocks | `musth/spec/sfdr/tt` | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.36 | dB | tt | model | `musth/spec/model/tt` | met |
+| SFDR stretch | at least 66 | 75.49 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | model | `musth/spec/model/tt` | met (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.54 | mV | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33402 | V | ff_cold | extracted blocks | `musth/spec/hold/ff_cold` | met |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 113.15 | mV | ss_cold sample 9 | extracted blocks | `musth/spec/hold/ss_cold_sample_9` | met |
-| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.3221 | V | ss_cold sample 5 | extracted blocks | `musth/spec/hold/ss_cold_sample_5` | met |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.736 | mV | ss_cold sample 2 | extracted blocks | `musth/spec/trim/ss_cold_sample_2` | met |
-| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9481 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress/ss_cold_vdd_1.9` | met |
-| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7451 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress/ff_cold_vdd_1.7` | met |
-| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.372 | mV | ss_cold sample 7 | extracted blocks | `musth/spec/trimrange/ss_cold_sample_7` | met |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.35 | mV | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33428 | V | ff_cold | extracted blocks | `musth/spec/hold/ff_cold` | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 118 | mV | ss_cold sample 7 | extracted blocks | `musth/spec/hold/ss_cold_sample_7` | met |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32197 | V | ss_cold sample 10 | extracted blocks | `musth/spec/hold/ss_cold_sample_10` | met |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.761 | mV | ss_cold sample 2 | extracted blocks | `musth/spec/trim/ss_cold_sample_2` | met |
+| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9472 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress/ss_cold_vdd_1.9` | met |
+| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7449 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress/ff_cold_vdd_1.7` | met |
+| Largest device voltage as in the stress row, over one steady clock cycle at a time step of 2.5 ps | at most 1.95 | 1.9466 | V | ff_cold | extracted blocks | `musth/spec/stress_resolved/ff_cold` | met |
+| Largest device voltage as in stress_resolved, at 1.9 V on the typical and slow corners | at most 1.95 | 1.9493 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress_resolved/ss_cold_vdd_1.9` | met |
+| Largest device voltage as in stress_resolved, at 1.7 V on the typical and fast corners | at most 1.95 | 1.7483 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress_resolved/ff_cold_vdd_1.7` | met |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.655 | mV | ss_cold sample 5 | extracted blocks | `musth/spec/trimrange/ss_cold_sample_5` | met |
 | Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.47 | dBc | tt | model | `musth/spec/model/tt` | met |
 | Held gain of the extracted core alone, +-0.4 V differential DC inputs, clocks with real edges, loaded as in the macro | at least 0.75, at most 1 | 0.90955 | V/V | ss_cold | extracted | `musth_core/spec/core/ss_cold` | met |
-| Smallest non-overlap interval of the extracted clock generator alone (trke falling to trk falling, trk falling to hld rising, hld falling to trk rising), each output loaded as in the macro, from a clock with real edges | at least 0.1 | 0.23624 | ns | ff_cold | extracted | `clkgen/spec/clkgen/ff_cold` | met |
+| Smallest non-overlap interval of the extracted clock generator alone (trke falling to trk falling, trk falling to hld rising, hld falling to trk rising), each output loaded as in the macro, from a clock with real edges | at least 0.1 | 0.26556 | ns | ff_cold | extracted | `clkgen/spec/clkgen/ff_cold` | met |
 | Largest differential nonlinearity, as a magnitude, of the extracted trim DAC's differential output current over its 64 codes, with its bias from a mirror as in the macro and its outputs held at the followers' output level | at most 0.5 | 0.0005 | LSB | ss_hot | extracted | `trimdac/spec/trimdac/ss_hot` | met |
-| Reset level vrst of the extracted bias block alone, from iref of 20 uA after a supply ramp, loaded as in the macro | at least 0.4, at most 0.5 | 0.43563 | V | ff_cold | extracted | `bias/spec/bias/ff_cold` | met |
+| Reset level vrst of the extracted bias block alone, from iref of 20 uA after a supply ramp, loaded as in the macro | at least 0.4, at most 0.5 | 0.43564 | V | ff_cold | extracted | `bias/spec/bias/ff_cold` | met |
 
 <!-- end of results -->
+
+The device voltage is judged by two benches. The stress bench ramps the supply up from zero with full-scale inputs of both signs and counts the start-up cycles too, at ngspice's 50 ps step. The stress_resolved bench holds the supply steady and judges one clock cycle at a step of 2.5 ps or less, since the kicks at the clock edges last only a few picoseconds and fall between the stress bench's points.
 
 The noise row is an estimate from two .noise runs, since ngspice has no periodic noise analysis. The plot below splits it by block at its worst corner. The track part is the sampled noise of S1, S2 and the 50 ohm sources through the follower, and the hold part is the noise of the followers, their current sources, the trim DAC and S3. `python3 doc/plots.py` makes it from the same run, and assigns each device of the extracted core to its block by its model and the labelled nets it touches.
 
@@ -156,9 +161,9 @@ The four blocks are drawn and each is signed off alone, but the top-level wiring
 | Block | Width by height (um) | Area (um2) | Figure |
 |---|---|---|---|
 | core (both bootstrapped switches, the hold capacitors, S2, S3, both followers with their current sources and output capacitors) | 391.3 by 83.0 | 32,477 | musth_core.area_um2 |
-| clock generator | 92.95 by 49.6 | 4,610 | clkgen.area_um2 |
+| clock generator | 92.95 by 50.7 | 4,713 | clkgen.area_um2 |
 | trim DAC | 244.2 by 27.9 | 6,811 | trimdac.area_um2 |
 | bias block | 254.2 by 70.0 | 17,793 | bias.area_um2 |
-| all four | | 61,691 | |
+| all four | | 61,794 | |
 
 The areas are from the same run.
