@@ -104,7 +104,7 @@ XMtrk2n trk_stage2 trk_stage1 vss vss sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.
 * trk_stage1 rises within about 60 ps, once the NAND's nfet lets go, which is faster than the
 * middle pfet can return the charge that its overlap throws on trk_stage2. The kick is set by
 * charge sharing, so the load on trk_stage2, 17 fF besides its wiring and the output gates,
-* holds it to about 40 mV past either rail, where a slower trk_stage1 did not.
+* holds it to about 40 mV past either rail.
 XCtrk_stage2 trk_stage2 vss sky130_fd_pr__cap_mim_m3_1 W=2.9 L=2.9
 XMtrk3p trk trk_stage2 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMtrk3n trk trk_stage2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -215,8 +215,6 @@ Before the clock generator, trim DAC and bias block were drawn, their layout pla
 Case found on the drawn macro
 -----------------------------
 
-One case was found after the blocks were drawn, by resolving the stress bench's waveforms in time.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
