@@ -281,9 +281,9 @@ The block as drawn now gives the gaps and stress figures of the clock generator'
 
 The stress bench runs at ngspice's default largest step of 50 ps, and a kick that lasts a few picoseconds falls between its points. The stress_resolved bench (benches/stress_resolved.sp) judges one steady clock cycle at a step of at most 2.5 ps, which its post-script checks on the saved points, at the five corners and at both supply crossings of each. It starts in track from an operating point with the supply steady, lets the first hold phase pump the bootstraps up, and judges the cycle that starts with the rising clock edge at 13.5 ns. A trial run of three whole cycles from hold at ss, -40 C, 1.9 V gave the same largest voltage in every cycle to 0.1 mV. Only the trim DAC's own devices differed in the first cycle, which starts from the operating point in hold (1.9248 V against 1.9053 V). The judged cycle of the bench gave 1.9534 V against 1.9533 V for the second cycle of that run.
 
-On the circuit as it stood, the bench gave 1.9533 V at ss, -40 C, 1.9 V, where the stress bench reads 1.9481 V, and 1.9537 V at a 1.25 ps step. Four nodes of the clock generator went more than 50 mV past a rail there.
+On the circuit as it stood, the bench gave 1.9533 V at ss, -40 C, 1.9 V, where the stress bench reads 1.9481 V, and 1.9537 V at a 1.25 ps step. Two nodes of the clock generator went 50 mV or more past a rail there, at three edges of the cycle.
 
-| Node | Excess | Devices over 1.95 V |
+| Node | Excess | Devices at or over 1.95 V |
 |---|---|---|
 | trk_stage2, as trk_stage1 rises | 53 mV above vdd | Mtrk2n drain to source and the trk output stage's gates to trk, 1.9533 and 1.9524 V |
 | trk_stage2, as trk_stage1 falls | 50 mV below vss | Mtrk2p drain to source, 1.9500 V |
