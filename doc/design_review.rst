@@ -212,8 +212,8 @@ Before the clock generator, trim DAC and bias block were drawn, their layout pla
      - Both dummy segments are written into the schematic at their drawn length of 21.5 um, with both ends and the body on vss. The divider is 9 and 11 segments of 21.5 um, a tap of 0.550 against 0.5512.
      - ``signoff run signoff/bias.toml``: LVS match (signoff drops shorted dummies in its own compare, so the listing changes nothing there), and vrst 0.436 to 0.464 V over the corners against 0.40 to 0.50 V.
 
-Case found on the drawn macro
------------------------------
+Cases found on the drawn macro
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +229,8 @@ Case found on the drawn macro
      - serious
      - 17 fF on trk_stage2, Chold_stack 2.6 um.
      - stress_resolved rows at 2.5 ps, 1.9493 V worst.
+   * - 2
+     - Pin tables gave clk's edge as a bench condition and the output common mode as 1.0 V at all corners.
+     - minor
+     - 100 ps edges made a condition of use, common mode 1.07 V typical with its corner trend.
+     - Documents only.

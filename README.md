@@ -73,8 +73,8 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 | Pin | Direction | Level |
 |---|---|---|
 | vinp, vinn | in | common mode 0.60 V, 0.8 Vpp differential full scale, from 50 ohm per side |
-| voutp, voutn | out | common mode about 1.0 V, into 0.5 pF each |
-| clk | in | 0 / vdd, 40 MHz, high is track, the falling edge samples |
+| voutp, voutn | out | common mode about 1.07 V at typical, higher at the slow, cold corners and lower at the fast, hot ones, into 0.5 pF each |
+| clk | in | 0 / vdd, 40 MHz, edges no faster than 100 ps, high is track, the falling edge samples |
 | trim5 .. trim0 | in | static 0 / vdd, trim5 the MSB, mid code 32 |
 | iref | in | 20 uA into the macro |
 | vdd, vss | supply | 1.7 to 1.9 V |

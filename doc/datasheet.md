@@ -23,8 +23,8 @@ In track (clk high) S1 drives the left plate of each hold capacitor with the inp
 | Pin | Direction | Level |
 |---|---|---|
 | vinp, vinn | in | common mode 0.60 V, 0.8 Vpp differential full scale, from 50 ohm per side |
-| voutp, voutn | out | common mode about 1.0 V, into 0.5 pF each |
-| clk | in | 0 / vdd, 40 MHz, high is track, the falling edge samples |
+| voutp, voutn | out | common mode about 1.07 V at typical, higher at the slow, cold corners and lower at the fast, hot ones, into 0.5 pF each |
+| clk | in | 0 / vdd, 40 MHz, edges no faster than 100 ps, high is track, the falling edge samples |
 | trim5 .. trim0 | in | static 0 / vdd, binary code, trim5 the MSB |
 | iref | in | 20 uA into the macro |
 | vdd, vss | supply | 1.7 to 1.9 V |
@@ -38,7 +38,7 @@ The pins appear in this order on the subcircuit musth in circuits/musth.spice: v
 | Supply vdd | 1.7 to 1.9 V, 1.8 V typical |
 | Temperature | -40 to 85 C |
 | Reference current iref | 20 uA |
-| Clock | 40 MHz, 50 % duty, 0 to vdd, 100 ps edges from 50 ohm in the benches |
+| Clock | 40 MHz, 50 % duty, 0 to vdd, edges no faster than a 100 ps ramp from 0 to vdd, with no overshoot past the rails (the benches drive it through 50 ohm) |
 | Input common mode | 0.60 V |
 | Input full scale | 0.8 Vpp differential (each side 0.4 to 0.8 V) |
 | Source impedance | 50 ohm per side |
@@ -48,6 +48,8 @@ The pins appear in this order on the subcircuit musth in circuits/musth.spice: v
 ## Timing
 
 The clock sets the phase directly. While clk is high the macro tracks, and the falling edge samples. The clock generator turns the one clock into three lines: trke for S2, trk for the bootstraps of S1 and hld for S3. The right plates float from the fall of trke, so that is the sampling instant, and the fall of trk and the rise of hld follow it with non-overlap gaps.
+
+Faster clock edges, such as those of a kit clkbuf_8, fail the device-voltage limit at the fast corners.
 
 | Event | Time | Source |
 |---|---|---|
