@@ -69,13 +69,13 @@ The offset is trimmed once per part, at 1.8 V and 27 C with the clock running. T
 
 The code is then held, unchanged, over 1.7 to 1.9 V and -40 to 85 C. The offset after trim is the largest magnitude over those nine conditions. The trim moves the output by the DAC current over the follower's gm, and gm moves with temperature, so a large untrimmed offset stays less well trimmed at the ends of the range.
 
-For example, sample 2 at typical (run `musth/spec/trim/tt_sample_2` of the run below) had -3.065 mV before trim. The search read codes 32, 16, 24, 28, 30 and 29. The sign search ended at 28 (+0.544 mV), the neighbour check took 29 (-0.355 mV), and the worst held offset was 0.722 mV, at 1.9 V and -40 C. `make trim CORNER=tt SAMPLES=0` runs the procedure on the nominal part (musth/trim.py holds the search, musth/trim_bench.py the bench), and prints the offset before trim, the offset after trim and the code.
+For example, sample 4 at typical (run `musth/spec/trim/tt_sample_4` of the run below) had +3.837 mV before trim. The search read codes 32, 48, 40, 36, 38 and 37. The sign search ended at 36 (+0.183 mV), the neighbour check kept 36 against 37 (-0.722 mV), and the worst held offset was 0.903 mV, at 1.9 V and -40 C. `make trim CORNER=tt SAMPLES=0` runs the procedure on the nominal part (musth/trim.py holds the search, musth/trim_bench.py the bench), and prints the offset before trim, the offset after trim and the code.
 
 ## Results
 
-Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted netlists (Magic, capacitance only) of all four drawn blocks, the core, the clock generator, the trim DAC and the bias block, under the schematic top cell, which carries the estimated wire loads between them. Their rows are marked "extracted blocks". The rows of signoff/musth_core.toml, clkgen.toml, trimdac.toml and bias.toml simulate one extracted block alone and are marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints.
+Every row of the specification and each row that the project adds is in the table, with its limit, the worst figure over its corners and mismatch samples, the corner where it occurs and its run folder under build/signoff/. The benches of signoff/musth.toml simulate the extracted netlists (Magic, capacitance only) of all four drawn blocks, the core, the clock generator, the trim DAC and the bias block, with each set of parallel fingers merged into one instance (`make netlists`), under the schematic top cell, which carries the estimated wire loads between them. Their rows are marked "extracted blocks". The rows of signoff/musth_core.toml, clkgen.toml, trimdac.toml and bias.toml simulate one extracted block alone and are marked "extracted", and a row whose figure comes from the model bench is marked "model". The status is the one that signoff prints.
 
-The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-25 in a clean clone of commit b2e7f91, which ended SIGNOFF PASS on each. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
+The figures below are from the whole sign-off run of every configuration that `.ci/run` made on 2026-12-26 in a clean clone of commit 63b791b, which ended SIGNOFF PASS on each. The table is made by `python3 doc/tables.py`, which reads the spec folders of the five configurations under build/signoff/ and rewrites it, and it is regenerated from each new run.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -97,25 +97,25 @@ A row with `temp=85` or `vdd=1.9` in its corner sets that value over the corner'
 | Each feedback loop of the bias block after a small step: the largest excursion past the settled value, in percent of the largest deviation on the other side (about 50 degrees of phase margin for a two-pole loop) | at most 20 | 12.83 | % | ff_cold | extracted blocks | `musth/spec/stability/ff_cold` | met |
 | SFDR, 70.625 MHz at -1 dBFS of 0.8 Vpp differential, 40 MS/s, 64 samples | at least 58 | 75.49 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met |
 | Track bandwidth from a 50 ohm source per side | at least 400 | 525.3 | MHz | ss_hot | extracted blocks | `musth/spec/trackbw/ss_hot` | met |
-| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.749 | mV | tt sample 2 | extracted blocks | `musth/spec/trim/tt_sample_2` | met |
+| Differential output offset after trim, code from 1.8 V and 27 C, worst over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.903 | mV | tt sample 4 | extracted blocks | `musth/spec/trim/tt_sample_4` | met |
 | Trim range each way from mid code, differential output | at least 20 | 24.467 | mV | ss_cold | extracted blocks | `musth/spec/trimrange/ss_cold` | met |
 | Differential output noise in hold, estimate from .noise (sampled kT/C from track plus follower noise in hold), 85 C | at most 200 | 169.9 | uV | ff_cold temp=85 | extracted blocks | `musth/spec/noise/ff_cold_temp_85` | met |
-| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.9442 | V | ff_cold | extracted blocks | `musth/spec/stress/ff_cold` | met |
+| Largest gate-source, gate-drain, drain-source, and off-channel gate-body voltage of any 1.8 V device | at most 1.95 | 1.944 | V | ff_cold | extracted blocks | `musth/spec/stress/ff_cold` | met |
 | Power at 40 MS/s with the SFDR input | at most 2.8 | 1.9587 | mW | tt | extracted blocks | `musth/spec/sfdr/tt` | met |
-| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.36 | dB | tt | model | `musth/spec/model/tt` | met |
+| Model SFDR minus transistor SFDR, magnitude, typical | at most 3 | 0.13 | dB | tt | model | `musth/spec/model/tt` | met |
 | SFDR stretch | at least 66 | 75.49 | dBc | ss_cold | extracted blocks | `musth/spec/sfdr/ss_cold` | met (stretch) |
 | Share of the model's 200-sample trim population within 1.5 mV | at least 99 | 100 | % | tt | model | `musth/spec/model/tt` | met (stretch) |
-| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.35 | mV | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
-| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33428 | V | ff_cold | extracted blocks | `musth/spec/hold/ff_cold` | met |
-| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 118 | mV | ss_cold sample 7 | extracted blocks | `musth/spec/hold/ss_cold_sample_7` | met |
-| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32197 | V | ss_cold sample 10 | extracted blocks | `musth/spec/hold/ss_cold_sample_10` | met |
-| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.761 | mV | ss_cold sample 2 | extracted blocks | `musth/spec/trim/ss_cold_sample_2` | met |
-| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9472 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress/ss_cold_vdd_1.9` | met |
-| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7449 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress/ff_cold_vdd_1.7` | met |
+| Follower current source, source-drain voltage above saturation, track and hold, full scale of both signs, codes 0, 32 and 63 | at least 100 | 133.5 | mV | ss_cold | extracted blocks | `musth/spec/hold/ss_cold` | met |
+| Lowest held right-plate voltage, full-scale input | at least 0.15 | 0.33435 | V | ff_cold | extracted blocks | `musth/spec/hold/ff_cold` | met |
+| Follower current-source margin as in source_margin, on ten mismatch samples at slow, cold and 1.7 V | at least 100 | 118.41 | mV | ss_cold sample 4 | extracted blocks | `musth/spec/hold/ss_cold_sample_4` | met |
+| Lowest held right-plate voltage as in right_plate, on ten mismatch samples at slow, cold and 1.7 V | at least 0.15 | 0.32461 | V | ss_cold sample 10 | extracted blocks | `musth/spec/hold/ss_cold_sample_10` | met |
+| Offset after trim on slow, typical and fast parts, each trimmed at 1.8 V and 27 C and held over 1.7 to 1.9 V and -40 to 85 C | at most 1.5 | 0.997 | mV | ss_cold sample 4 | extracted blocks | `musth/spec/trim/ss_cold_sample_4` | met |
+| Largest device voltage as in the stress row, at 1.9 V on the typical and slow corners (the supply crossings) | at most 1.95 | 1.9474 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress/ss_cold_vdd_1.9` | met |
+| Largest device voltage as in the stress row, at 1.7 V on the typical and fast corners (the supply crossings) | at most 1.95 | 1.7448 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress/ff_cold_vdd_1.7` | met |
 | Largest device voltage as in the stress row, over one steady clock cycle at a time step of 2.5 ps | at most 1.95 | 1.9466 | V | ff_cold | extracted blocks | `musth/spec/stress_resolved/ff_cold` | met |
 | Largest device voltage as in stress_resolved, at 1.9 V on the typical and slow corners | at most 1.95 | 1.9493 | V | ss_cold vdd=1.9 | extracted blocks | `musth/spec/stress_resolved/ss_cold_vdd_1.9` | met |
 | Largest device voltage as in stress_resolved, at 1.7 V on the typical and fast corners | at most 1.95 | 1.7483 | V | ff_cold vdd=1.7 | extracted blocks | `musth/spec/stress_resolved/ff_cold_vdd_1.7` | met |
-| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.655 | mV | ss_cold sample 5 | extracted blocks | `musth/spec/trimrange/ss_cold_sample_5` | met |
+| Trim range each way from mid code on ten mismatch samples at slow, cold and 1.7 V | at least 20 | 23.65 | mV | ss_cold sample 6 | extracted blocks | `musth/spec/trimrange/ss_cold_sample_6` | met |
 | Model SFDR, 1024 samples with the model's noise, 70.59 MHz at -1 dBFS, 40 MS/s, typical | at least 58 | 82.47 | dBc | tt | model | `musth/spec/model/tt` | met |
 | Held gain of the extracted core alone, +-0.4 V differential DC inputs, clocks with real edges, loaded as in the macro | at least 0.75, at most 1 | 0.90955 | V/V | ss_cold | extracted | `musth_core/spec/core/ss_cold` | met |
 | Smallest non-overlap interval of the extracted clock generator alone (trke falling to trk falling, trk falling to hld rising, hld falling to trk rising), each output loaded as in the macro, from a clock with real edges | at least 0.1 | 0.26556 | ns | ff_cold | extracted | `clkgen/spec/clkgen/ff_cold` | met |
@@ -146,7 +146,7 @@ The track bandwidth comes from held samples of coherent tones from 50 ohm per si
 
 The error and noise model (musth/model.py) gives the figures that are too long for transistor runs, a 1024-sample spectrum with noise and a trim population of 200 parts. The model bench takes its parameters from block runs on the same netlists as the other benches, so the extracted blocks: R(S1) against the input level with the track error it makes on the hold capacitor, the pedestal and the follower's static transfer, the offset against trim code with the DAC's simulated steps, the untrimmed spread of 20 mismatch samples, the sampled kT/C noise and the hold noise. At typical, where its spectral rows are judged, it fits the spectra and runs the sfdr bench's deck beside its block runs, and row model_sfdr holds the model's SFDR within 3 dB of the transistors' under the same conditions. At the other corners it gives the trim population alone, from its operating points. doc/design_notes.md gives the comparison, also at -20 dBFS, and the parameters.
 
-SFDR against input level below is the model's at typical, with its noise and without. Without noise the third harmonic sets the SFDR down to about -12 dBFS and falls 2 dB for each dB of level. Below that a second harmonic of the held transfer, 102.7 dB under the carrier at -1 dBFS, takes over and falls 1 dB for each dB. With noise a noise bin is the largest spur at every level of the sweep.
+SFDR against input level below is the model's at typical, with its noise and without. Without noise the third harmonic sets the SFDR down to about -15 dBFS and falls 2 dB for each dB of level. Below that a second harmonic of the held transfer, about 103 dB under the carrier at -1 dBFS, takes over and falls 1 dB for each dB. With noise a noise bin is the largest spur at every level of the sweep.
 
 ![SFDR against input level](sfdr_levels.png)
 

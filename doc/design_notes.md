@@ -739,3 +739,13 @@ Several trials did not pay. The stress bench keeps the default solver and its 50
 The CI run of 61cbf87, with the changes up to KLU and the hold bench's two cycles, took 35 min 8 s and 204.0 CPU-minutes, and the run of f76e6c9, with the rest, 32 min 40 s and 184.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`). A rerun of the same benches (5b8890e, which changed only the documents and the datasheet's table generator) took 29 min 0 s and 163.6 CPU-minutes, so the machine's load moves the figures by about a tenth from run to run. Both are still over the 152 CPU-minutes that the macro took before its blocks were drawn, and the first is over 30 minutes. The largest benches are sfdr (43.8 minutes), whose 20 ps step the comparison with the model needs, the model (35.1, of which 16 at tt with its transistor run), the trim bench (31.2, 62.3 s a sample, against the architecture's 60 s) and trackbw (19.1), by doc/cpu_time.py on that run. The per-finger extraction sets the cost of each run, and every figure that we could take time from without moving it is listed above. The remaining ways down change what is measured (fewer samples, coarser steps on the spectra, a search on operating points in place of held outputs), so we left them.
 
 The stress_resolved bench runs 38 ns of the whole macro at a 2.5 ps step, about 2.5 CPU-minutes a run and 27.8 CPU-minutes for its eleven runs in the CI run of b2e7f91. It starts in track from an operating point, so that one hold phase warms it up in place of a whole cycle, which takes a quarter off a run of two whole cycles. It solves with KLU, which at ss, -40 C, 1.9 V gave 1.9493 V both ways, in 179 s of CPU against 192 s with the default solver. That CI run took 426.9 CPU-minutes in all. It ran on a slower machine than the run of 5b8890e. There the stress bench at tt took 148 s of CPU a run, with the clock generator both before and after the change of b2e7f91, against 62 s a run in the run of 5b8890e. At that speed every bench costs about 2.5 times the figures above, and the whole run would need about 3.5 hours on 2 cores.
+
+### Merged fingers
+
+Magic extracts every finger as its own device, 488 in the four blocks, and each costs simulation time. The macro's benches now simulate each block with its parallel fingers merged. `make netlists` runs `signoff extract` on each block's own configuration, and musth/fingers.py joins the fingers that share model, gate, bulk, width, length and drain-source pair into one kit instance with m and mult set to their count. Each side's junction area and perimeter is the fingers' average on that node, and every capacitor and resistor is kept, which leaves 157 devices. `m` multiplies the device inside the kit's subcircuit, and `mult` divides its mismatch sigma by the square root of the count, as that many independent fingers in parallel do. One wide device with nf fingers would not be the same, since the kit shifts a device's threshold at ss and ff by its total width. signoff/musth.toml hands the merged netlists to signoff as the cells' extracted netlists, and signoff checks them against the schematics. The blocks' own configurations still sign off on signoff's extraction.
+
+Before CI we compared single runs in a copy of the project. The stress bench at tt gave 1.8425 V against 1.8426 V and start-up in 4 cycles as before, in 127 s of CPU for its three runs against 148 s for one. stress_resolved at ss, -40 C, 1.9 V gave 1.9493 V both ways, in 55 s against about 180 s, and the hold bench at tt gave a gain of 0.89885 both ways.
+
+The first CI run with the merge failed. The merge then ran inside `make core`, and `signoff extract` refused the layout of the planted fault boot_well_on_vdd, so the fault's build failed before the core's lvs item could catch it. The merge is now the target `make netlists`, which `make check` runs after the drawing and the two faults of signoff/musth.toml run after theirs.
+
+In the CI run of 63b791b every row held. Against the README's table from the run of b2e7f91, the nominal voltage figures moved by 0.2 mV at most and the greatest track bandwidth by 0.4 %. The worst SFDR stayed at 75.49 dBc at ss, -40 C, and the greatest, at ff, -40 C, which is the integration's (see "Model against transistors"), went from 94.16 to 91.98 dBc. The model row went from 0.36 to 0.13 dB. The mismatch rows draw new samples, since each merged device takes one draw in place of one a finger, so their worst samples moved. The offset after trim is now 0.903 mV at worst (0.749 mV before) and 0.997 mV on slow, typical and fast parts (0.761 mV), both against 1.5 mV. The run took 20 min 18 s and 107.5 CPU-minutes, against 365.4 CPU-minutes for the run of eaaf10a on the same machine, and a trim sample took 34.7 s of CPU on average.
