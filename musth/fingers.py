@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from musth.netlist import MOS_MODELS, NetlistError, joined_lines
+from musth.netlist import MOS_MODELS, NetlistError, instance, joined_lines
 
 AREAS = (("ad", "pd"), ("as", "ps"))
 
@@ -17,26 +17,21 @@ def number(text, where):
 
 def mos_instance(line):
     """(name, [d, g, s, b], model, {parameter: text}) of a kit MOS line, else None."""
-    words = line.split()
-    if not words[0].lower().startswith("x"):
+    if not line.lower().startswith("x"):
         return None
-    positional = [word for word in words[1:] if "=" not in word]
-    if not positional or positional[-1] not in MOS_MODELS:
+    name, nodes, model, parameters = instance(line)
+    parameters = {key.lower(): value for key, value in parameters.items()}
+    if model not in MOS_MODELS:
         return None
-    if len(positional) != 5:
+    if len(nodes) != 4:
         raise NetlistError(f"garbled MOS line {line!r}")
-    parameters = {}
-    for word in words[1:]:
-        if "=" in word:
-            key, value = word.split("=", 1)
-            parameters[key.lower()] = value
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         if key not in parameters:
-            raise NetlistError(f"{words[0]}: no {key} in {line!r}")
-        number(parameters[key], words[0])
+            raise NetlistError(f"{name}: no {key} in {line!r}")
+        number(parameters[key], name)
     if "m" in parameters or "mult" in parameters or parameters.get("nf", "1") != "1":
-        raise NetlistError(f"{words[0]}: already a multiple device in {line!r}")
-    return words[0], positional[:4], positional[4], parameters
+        raise NetlistError(f"{name}: already a multiple device in {line!r}")
+    return name, nodes, model, parameters
 
 
 def finger_key(instance):

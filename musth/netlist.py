@@ -59,6 +59,16 @@ def logical_lines(path, seen=None):
     return expanded
 
 
+def instance(line):
+    """(name, nodes, model, {parameter: value}) of an instance line."""
+    words = line.split()
+    positional = [w for w in words[1:] if "=" not in w]
+    if len(positional) < 2:
+        raise NetlistError(f"garbled instance {line!r}")
+    parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    return words[0], positional[:-1], positional[-1], parameters
+
+
 def parse(lines):
     """Return ({subckt: (ports, [instances], [other elements])}, top-level instances).
 
@@ -87,12 +97,7 @@ def parse(lines):
         if skipping and current is not None:
             continue
         if words[0].startswith("x"):
-            positional = [w for w in words[1:] if "=" not in w]
-            if len(positional) < 2:
-                raise NetlistError(f"garbled instance {line!r}")
-            parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            instance = (words[0], positional[:-1], positional[-1], parameters)
-            (subckts[current][1] if current is not None else top).append(instance)
+            (subckts[current][1] if current is not None else top).append(instance(line.lower()))
         elif current is not None and not words[0].startswith("."):
             subckts[current][2].append(line)
     if current is not None:

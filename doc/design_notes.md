@@ -736,9 +736,9 @@ The model bench also runs three of its simulations at once in place of two, whic
 
 Several trials did not pay. The stress bench keeps the default solver and its 50 ps step, since the start-up row reads the held outputs within 0.05 mV of its 1 mV band at tt and ss_hot. KLU breaks .noise, so the noise bench and the model's noise run keep the default solver too. `.options bypass=1` in the trim deck moved the offsets by 0.3 mV, and `method=gear` and a larger step gave no gain. A trim run of one clock cycle moved a code step by 1.2%, 96 uV at code 40, and a larger truncation tolerance (trtol of 14 or 30) saved little. The sfdr bench at 30 ps moved the figure at tt from 88.73 to 87.87 dBc, more than a tenth of the model row's margin, and at ff_cold from 93.05 to 78.76 dBc, so it keeps 20 ps. The model's operating points all need gmin stepping, even as one DC sweep of the code with a decoder on the trim pins and with nodesets on the bootstrap nodes, so the 500 or so operating points of each corner keep their cost.
 
-The CI run of 61cbf87, with the changes up to KLU and the hold bench's two cycles, took 35 min 8 s and 204.0 CPU-minutes, and the run of f76e6c9, with the rest, 32 min 40 s and 184.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`). A rerun of the same benches (5b8890e, which changed only the documents and the datasheet's table generator) took 29 min 0 s and 163.6 CPU-minutes, so the machine's load moves the figures by about a tenth from run to run. Both are still over the 152 CPU-minutes that the macro took before its blocks were drawn, and the first is over 30 minutes. The largest benches are sfdr (43.8 minutes), whose 20 ps step the comparison with the model needs, the model (35.1, of which 16 at tt with its transistor run), the trim bench (31.2, 62.3 s a sample, against the architecture's 60 s) and trackbw (19.1), by doc/cpu_time.py on that run. The per-finger extraction sets the cost of each run, and every figure that we could take time from without moving it is listed above. The remaining ways down change what is measured (fewer samples, coarser steps on the spectra, a search on operating points in place of held outputs), so we left them.
+The CI run of 61cbf87, with the changes up to KLU and the hold bench's two cycles, took 35 min 8 s and 204.0 CPU-minutes, and the run of f76e6c9, with the rest, 32 min 40 s and 184.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`). A rerun of the same benches (5b8890e, which changed only the documents and the datasheet's table generator) took 29 min 0 s and 163.6 CPU-minutes, so the machine's load moves the figures by about a tenth from run to run. Both are still over the 152 CPU-minutes that the macro took before its blocks were drawn, and the first is over 30 minutes. The largest benches are sfdr (43.8 minutes), whose 20 ps step the comparison with the model needs, the model (35.1, of which 16 at tt with its transistor run), the trim bench (31.2, 62.3 s a sample, against the architecture's 60 s) and trackbw (19.1), by doc/cpu_time.py on that run. The per-finger extraction set the cost of each run until the fingers were merged (below), and every figure that we could take time from without moving it is listed above. The remaining ways down change what is measured (fewer samples, coarser steps on the spectra, a search on operating points in place of held outputs), so we left them.
 
-The stress_resolved bench runs 38 ns of the whole macro at a 2.5 ps step, about 2.5 CPU-minutes a run and 27.8 CPU-minutes for its eleven runs in the CI run of b2e7f91. It starts in track from an operating point, so that one hold phase warms it up in place of a whole cycle, which takes a quarter off a run of two whole cycles. It solves with KLU, which at ss, -40 C, 1.9 V gave 1.9493 V both ways, in 179 s of CPU against 192 s with the default solver. That CI run took 426.9 CPU-minutes in all. It ran on a slower machine than the run of 5b8890e. There the stress bench at tt took 148 s of CPU a run, with the clock generator both before and after the change of b2e7f91, against 62 s a run in the run of 5b8890e. At that speed every bench costs about 2.5 times the figures above, and the whole run would need about 3.5 hours on 2 cores.
+The stress_resolved bench runs 38 ns of the whole macro at a 2.5 ps step, about 2.5 CPU-minutes a run and 27.8 CPU-minutes for its eleven runs in the CI run of b2e7f91. It starts in track from an operating point, so that one hold phase warms it up in place of a whole cycle, which takes a quarter off a run of two whole cycles. It solves with KLU, which at ss, -40 C, 1.9 V gave 1.9493 V both ways, in 179 s of CPU against 192 s with the default solver. That CI run took 426.9 CPU-minutes in all. It ran on a slower machine than the run of 5b8890e. There the stress bench at tt took 148 s of CPU a run, with the clock generator both before and after the change of b2e7f91, against 62 s a run in the run of 5b8890e. At that speed every bench cost about 2.5 times the figures above, and the whole run would have needed about 3.5 hours on 2 cores.
 
 ### Merged fingers
 
