@@ -98,7 +98,7 @@ The plots below and those of the datasheet were made by `python3 doc/plots.py` f
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest. The plots of doc/ also need matplotlib, which CI does not use. Only a run that ends in SIGNOFF PASS is signed off. Until then, every row not yet met stands in signoff/pending with its best figure, and `.ci/run` prints that list. The specification also names scipy, which no measurement here needs, so it is not installed. The block benches in benches/blocks are plain decks for ngspice, run from that folder (`ngspice -b bootswitch.sp`), whose .spiceinit selects the kit's binning mode as the sign-off does.
 
-In the CI run of the results above (`.ci/run` in a clean clone of 63b791b with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks, the merge of their netlists and the whole sign-off of the five configurations) took 1215 s, and `.ci/run` took 20 min 18 s of wall time and 107.5 minutes of user CPU time (6,449 s, with 96 s of system time), from `/usr/bin/time -v`. That is under the aim of 152 CPU-minutes. Spread over two cores of this machine it would take about 55 minutes if both stayed busy, within CI's 120, though we did not run it on two cores. The run of eaaf10a on the same machine, whose benches simulated every extracted finger as its own device, took 365.4 CPU-minutes, so the merged fingers cut the run by a factor of 3.4. The design notes ("CPU time") give what we took out of the benches before and what did not pay. A trim sample took 34.7 s of CPU on average, against the architecture's 60 s.
+In the CI run of the results above (`.ci/run` in a clean clone of 63b791b with an empty HOME, on 8 cores), `make check` (pytest, the drawing of the four blocks, the merge of their netlists and the whole sign-off of the five configurations) took 1215 s, and `.ci/run` took 20 min 18 s of wall time and 107.5 minutes of user CPU time (6,449 s, with 96 s of system time), from `/usr/bin/time -v`. A rerun on 9c6241f, which changed only a parser's structure and the design notes, gave the same results table in 24 min 42 s and 127.5 CPU-minutes, so the machine's load moves the figure by about a fifth. Both are under the aim of 152 CPU-minutes. Spread over two cores of this machine the run would take 55 to 65 minutes if both stayed busy, within CI's 120, though we did not run it on two cores. The run of eaaf10a on the same machine, whose benches simulated every extracted finger as its own device, took 365.4 CPU-minutes, so the merged fingers cut the run by a factor of 3.4. The design notes ("CPU time") give what we took out of the benches before and what did not pay. A trim sample took 34.7 s of CPU on average, against the architecture's 60 s.
 
 The CPU time of each bench below is from `python3 doc/cpu_time.py` on the run's build/signoff. It sums each run's time from its start to the last write of its log, which with one single-threaded run to a core is its CPU time, and takes the trim and model benches' own counts. The runs shared 8 cores with up to ten processes at once, so the sum, 109.2 minutes, stands a little above the measured user time.
 
